@@ -1,0 +1,38 @@
+* noise.sp  output noise 1 Hz to 10 kHz, an estimate from .noise
+.include ip/channel.spice
+.include benches/sensor.spice
+
+vsigp sigp gb dc 0 ac 1
+vsign sign gb dc 0
+xc vdd 0 inp inn ref ib out channel
+
+.control
+op
+
+* differential gain at 1 kHz, for the input-referred density
+ac lin 1 1k 1k
+let gain = abs((v(out) - v(ref)) / (v(inp) - v(inn)))
+let gain_1k = gain
+set gain_1k = "$&gain_1k"
+
+* flicker included, integrated from 1 Hz to 10 kHz
+noise v(out, ref) vsigp dec 20 1 10k
+setplot noise1
+* 1 kHz is point 60 of this sweep
+let vn_1k = onoise_spectrum[60]
+let f_check = frequency[60]
+if abs(f_check - 1000) > 0.01
+  echo "noise: error: point 60 is not 1 kHz"
+  quit 1
+end
+let vn_in = 1e9 * vn_1k / $gain_1k
+set vn_in = "$&vn_in"
+setplot noise2
+let total = onoise_total
+let dr = 20 * log10(0.6 / (2 * sqrt(2)) / total)
+let total_uv = 1e6 * total
+echo "vout_noise_uv = $&total_uv"
+echo "dr_db = $&dr"
+echo "vn_in_1k_nv = $vn_in"
+.endc
+.end

@@ -1,0 +1,17 @@
+* thd.sp  distortion at 0.6 Vpp output and 1 kHz, spectrum by thd_post.py
+.include ip/channel.spice
+.include benches/sensor.spice
+
+* 30 mV peak differential at 1 kHz, plus an optional input offset vos
+.param vos=0
+vsigp sigp gb dc 0 sin({vos}  0.03 1k)
+vsign sign gb dc 0 sin({-vos} -0.03 1k)
+xc vdd 0 inp inn ref ib out channel
+
+.options method=gear reltol=1e-4
+.control
+save v(out) v(ref)
+tran 0.5u 6m 0 1u
+write thd.raw v(out) v(ref)
+.endc
+.end

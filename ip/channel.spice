@@ -1,0 +1,25 @@
+* ----------------------------------------------------------------------------
+* channel.spice          Bridge input channel, gain 10, 10 kHz low-pass
+* ----------------------------------------------------------------------------
+* The leaf cells come from the configuration's cell list, so this level holds
+* instances and estimated wire loads only.
+
+.subckt channel vdd vss inp inn ref ibias out
+
+* bias
+xbias vdd vss ibias ip1 ipc1 ir1a ir1b ip2 ipc2 ir2a ir2b bias
+
+* gain stage, vo1 - ref = -10 (inp - inn)
+xdda1 vdd vss inn inp tap ref vo1 ip1 ipc1 ir1a ir1b dda
+xgain vo1 tap ref vss gain_network
+
+* inverting multiple-feedback low-pass, gain -1
+xmfb  vo1 sum out ref vss mfb_network
+xdda2 vdd vss ref sum sum ref out ip2 ipc2 ir2a ir2b dda_filter
+
+* estimated wire loads
+cwvo1 vo1 vss 0.3p
+cwtap tap vss 0.2p
+cwsum sum vss 0.2p
+cwout out vss 0.3p
+.ends channel

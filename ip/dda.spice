@@ -1,0 +1,27 @@
+* ----------------------------------------------------------------------------
+* dda.spice              Gain DDA, bulk-driven, sized for flicker noise
+* ----------------------------------------------------------------------------
+.include ip/dda_input.spice
+.include ip/second_stage.spice
+
+.subckt dda vdd vss v1 v2 v3 v4 out vbp vbpc ira irb
+
+* ============================================================================
+* PMOS reference, 4 units at 1 uA each
+* ============================================================================
+xref  rc   vbp  vdd  vdd sg13_lv_pmos w=16u l=2u ng=4         $ unit finger 4u/2u shared with tails and load
+xrefc vbp  vbpc rc   vdd sg13_lv_pmos w=16u l=1u ng=4
+xcasd vbpc vbpc vdd  vdd sg13_lv_pmos w=2u  l=6u  ng=1        $ cascode gate about 0.15 V under the tail gate
+
+* ============================================================================
+* Stages
+* ============================================================================
+xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb dda_input
++ win=1400u lin=10u ngin=140 wrep=60u lrep=10u ngrep=6
++ wtail=100u ltail=2u ngtail=25 wcas=100u lcas=1u ngcas=25
++ wload=80u lload=40u ngload=5 wncas=80u lncas=10u ngncas=5
++ wunit=4u wbn=1.2u lbn=14u
+xout vdd vss o1 out vbp second_stage
++ wcs=144u lcs=40u ngcs=18 wsrc=180u lsrc=2u ngsrc=45
++ rzw=1u rzl=20u ccw=80u ccl=80u
+.ends dda

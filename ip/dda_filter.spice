@@ -1,0 +1,27 @@
+* ----------------------------------------------------------------------------
+* dda_filter.spice       Filter DDA, bulk-driven, smaller input devices
+* ----------------------------------------------------------------------------
+.include ip/dda_input.spice
+.include ip/second_stage.spice
+
+.subckt dda_filter vdd vss v1 v2 v3 v4 out vbp vbpc ira irb
+
+* ============================================================================
+* PMOS reference, 3 units at 1 uA each
+* ============================================================================
+xref  rc   vbp  vdd  vdd sg13_lv_pmos w=24u l=4u ng=3         $ 8u/4u unit, four times the gain DDA's area for flicker
+xrefc vbp  vbpc rc   vdd sg13_lv_pmos w=24u l=2u ng=3
+xcasd vbpc vbpc vdd  vdd sg13_lv_pmos w=2u  l=6u  ng=1        $ cascode gate about 0.15 V under the tail gate
+
+* ============================================================================
+* Stages
+* ============================================================================
+xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb dda_input
++ win=200u lin=10u ngin=20 wrep=48u lrep=80u ngrep=4
++ wtail=120u ltail=4u ngtail=15 wcas=120u lcas=2u ngcas=15
++ wload=24u lload=10u ngload=3 wncas=24u lncas=2.5u ngncas=3
++ wunit=8u wbn=1.6u lbn=14u cwell=0.4p
+xout vdd vss o1 out vbp second_stage
++ wcs=48u lcs=10u ngcs=6 wsrc=240u lsrc=4u ngsrc=30
++ rzw=1u rzl=20u ccw=70u ccl=70u
+.ends dda_filter

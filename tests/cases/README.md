@@ -1,0 +1,33 @@
+# Test cases for the THD measurement
+
+## 1. Generated files
+
+The raw files here are generated, not hand-written. Each is written by the ngspice deck make_raw.sp in this folder, and both come from one transient run, so they hold the same points. The deck needs no PDK models. It sums three sine sources and halves them with two equal resistors, so the difference v(out) - v(ref) is a known tone.
+
+The committed files are listed below.
+
+| File         | Written by  | Format                  | Vectors              |
+|--------------|-------------|-------------------------|----------------------|
+| make_raw.sp  | by hand     | ngspice deck            |                      |
+| tone_bin.raw | make_raw.sp | ngspice raw, binary     | time, v(out), v(ref) |
+| tone_asc.raw | make_raw.sp | ngspice raw, ascii      | time, v(out), v(ref) |
+
+## 2. Tone
+
+The tone at v(out) - v(ref) has the content below, over 5 ms with a step limit of 10 us.
+
+| Component   | Frequency | Amplitude  | Level     | Phase  |
+|-------------|-----------|------------|-----------|--------|
+| Fundamental | 1 kHz     | 0.3 V peak | 0 dBc     | 0 deg  |
+| HD2         | 2 kHz     | 0.3 mV     | -60 dBc   | 45 deg |
+| HD3         | 3 kHz     | 94.87 uV   | -70 dBc   | 30 deg |
+
+The THD over harmonics 2 to 10 is therefore -59.586 dBc. The common level of both nodes is 0.6 V.
+
+## 3. Regenerating
+
+Run the deck from this folder after any change to it, and commit the deck and both raw files together:
+
+    cd tests/cases && ngspice -b make_raw.sp
+
+The test suite fails if either raw file is missing. When ngspice is on PATH, the suite also reruns the deck in a scratch folder and checks that the fresh files give the same figures as the committed ones.

@@ -17,11 +17,11 @@ xcasd vbpc vbpc vdd  vdd sg13_lv_pmos w=2u  l=6u  ng=1        $ cascode gate abo
 * Stages
 * ============================================================================
 xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb dda_input
-+ win=1400u lin=10u ngin=140 wrep=60u lrep=10u ngrep=6
++ win=2200u lin=10u ngin=220 wrep=100u lrep=10u ngrep=10
 + wtail=100u ltail=2u ngtail=25 wcas=100u lcas=1u ngcas=25
-+ wload=80u lload=40u ngload=5 wncas=80u lncas=10u ngncas=5
-+ wunit=4u wbn=1.2u lbn=14u
++ wload=160u lload=40u ngload=10 wncas=160u lncas=10u ngncas=10
++ wunit=4u wbn=3.2u lbn=14u
 xout vdd vss o1 out vbp second_stage
-+ wcs=144u lcs=40u ngcs=18 wsrc=180u lsrc=2u ngsrc=45
-+ rzw=1u rzl=20u ccw=80u ccl=80u
++ wcs=576u lcs=40u ngcs=72 wsrc=360u lsrc=2u ngsrc=90
++ rzw=1u rzl=20u ccw=100u ccl=100u
 .ends dda

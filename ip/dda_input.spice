@@ -6,20 +6,20 @@
 * input device sits in its own n-well, which is the input.
 
 .subckt dda_input vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb
-+ win=1000u lin=10u ngin=100
-+ wrep=100u  lrep=10u ngrep=10
++ win=2200u   lin=10u   ngin=220
++ wrep=100u   lrep=10u  ngrep=10
 + wtail=100u  ltail=2u  ngtail=25
-+ wcas=100u  lcas=1u  ngcas=25
++ wcas=100u   lcas=1u   ngcas=25
 + wload=160u  lload=40u ngload=10
 + wncas=160u  lncas=10u ngncas=10
-+ wunit=4u    wbn=1u    lbn=14u
-+ cwell=1.5p cwire=0.2p
++ wunit=4u    wbn=3.2u  lbn=14u
++ cwell=2p    cwire=0.2p
 
 * ============================================================================
 * Tails, low-voltage cascode
 * ============================================================================
-xta  ta  vbp  vdd vdd sg13_lv_pmos w={wtail} l={ltail} ng={ngtail}   $ 25 units of the reference, matched pair to tb
-xtac sa  vbpc ta  vdd sg13_lv_pmos w={wcas} l={lcas} ng={ngcas}   $ cascode keeps Early voltage above 15 V
+xta  ta  vbp  vdd vdd sg13_lv_pmos w={wtail} l={ltail} ng={ngtail}   $ a count of reference units, same for both pairs
+xtac sa  vbpc ta  vdd sg13_lv_pmos w={wcas} l={lcas} ng={ngcas}   $ cascode keeps the tail's Early voltage above 15 V
 xtb  tb  vbp  vdd vdd sg13_lv_pmos w={wtail} l={ltail} ng={ngtail}
 xtbc sb  vbpc tb  vdd sg13_lv_pmos w={wcas} l={lcas} ng={ngcas}
 

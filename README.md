@@ -18,24 +18,24 @@ The table below is the sign-off command's table from `signoff run signoff/eladda
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Gain error at 1 kHz | at most 2 | 1.62 | % | fast_hot | met |
-| THD at 0.6 Vpp, 1 kHz | at most -60 | -50.8 | dBc | fast_hot | missed (-72.3 at tt) |
-| Dynamic range, 1 Hz to 10 kHz | at least 64 | 63.99 | dB | fast_hot | missed (64.2 at tt) |
-| CMRR at DC, worst of 20 samples | at least 60 | 75.5 | dB | tt | met |
-| Input offset sigma, 20 samples | at most 5 | 0.44 | mV | tt | met |
-| Phase margin, gain DDA | at least 55 | 61.0 | deg | fast_hot | met |
+| Gain error at 1 kHz | at most 2 | 1.12 | % | tt | met |
+| THD at 0.6 Vpp, 1 kHz | at most -60 | -61.1 | dBc | fast_hot | met (-71.0 at tt) |
+| Dynamic range, 1 Hz to 10 kHz | at least 64 | 64.16 | dB | fast_hot | met (64.59 at tt) |
+| CMRR at DC, worst of 20 samples | at least 60 | 71.9 | dB | tt | met |
+| Input offset sigma, 20 samples | at most 5 | 0.38 | mV | tt | met |
+| Phase margin, gain DDA | at least 55 | 61.7 | deg | fast_hot | met |
 | Phase margin, filter DDA | at least 55 | 68.9 | deg | fast_hot | met |
-| Supply current at typical | at most 290 | 170 | uA | tt | met |
-| Source-to-well forward bias | at most 300 | 196 | mV | fast_hot | met |
+| Supply current at typical | at most 290 | 217 | uA | tt | met |
+| Source-to-well forward bias | at most 300 | 195 | mV | fast_hot | met |
 | -3 dB frequency at typical | 9.5 to 10.5 | 10.02 | kHz | tt | met |
 | -3 dB frequency over corners | 5.5 to 20 | 6.26 to 17.9 | kHz | slow_cold, fast_hot | met |
-| Start-up settling | at most 2000 | 23.6 | us | slow_cold | met |
+| Start-up settling | at most 2000 | 24.3 | us | slow_cold | met |
 | Model against transistors, -3 dB frequency | at most 3 | | % | | not built |
-| THD, stretch | at most -70 | -50.8 | dBc | fast_hot | missed |
-| Input noise at 1 kHz, stretch | at most 60 | 133 | nV/rtHz | fast_hot | missed |
-| Input current at 105 C, reported | | 28.3 | nA | tt at 105 C | reported |
+| THD, stretch | at most -70 | -61.1 | dBc | fast_hot | missed |
+| Input noise at 1 kHz, stretch | at most 60 | 128 | nV/rtHz | fast_hot | missed |
+| Input current at 105 C, reported | | 42.5 | nA | slow_cold models at 105 C | reported |
 
-The configuration adds rows of its own for the cases of the design review (doc/design_review.rst): gain error over the mismatch run, THD with 9 mV of input offset, gain, THD and CMRR at ff on 1.08 V and 105 C, passband peaking, roll-off at twice the -3 dB frequency, and the start-up target.
+The configuration adds rows of its own for the cases of the design review (doc/design_review.rst): gain error over the mismatch run (1.81 %, met), THD with 9 mV of input offset (-37.1 dBc at fast_hot, missed), gain, THD and CMRR at ff on 1.08 V and 105 C (1.11 %, -57.5 dBc and 68.5 dB, THD missed), passband peaking (0.012 dB), roll-off at twice the -3 dB frequency (12.45 to 12.56 dB) and the start-up target (21.3 mV at most). The design notes are in doc/notes/, the channel's in doc/notes/channel.md.
 
 ## 2 Use
 

@@ -93,4 +93,4 @@ done
 grep ' = ' run_bias_*.log
 ```
 
-The runs of section 4 used the same commands with headers changed as stated there. The sign-off command was not run, and no mismatch samples were taken.
+The runs of section 4 used the same commands with headers changed as stated there. The same three corners were run again with `signoff sim signoff/eladda.toml bias --corner CORNER`, which gave the same idd_bias_ua, bias_error_pct and op_ok. No mismatch samples were taken, and the bias bench has no row, so `signoff run` does not run it.

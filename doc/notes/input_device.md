@@ -2,6 +2,8 @@
 
 ## 1 Recommended geometries
 
+The channel's first cut uses other geometries than these: 2200u/10u (ng = 220) for the gain DDA's input devices, 200u/10u for the filter DDA's and a 160u/40u load, as listed in the channel note. The short, wide devices below were not tried in the channel.
+
 The table below gives the geometry chosen for each device of the input stage, with the reason for it. Every finger is 10 um wide.
 
 | Device | Type | W/L | ng | Drain current | Reason |

@@ -2,9 +2,9 @@
 
 ## 1 Gain network
 
-The gain network sets the gain of DDA1. It is a row of twelve identical rppd units of W/L = 2/77.115 um. Nine units run from out to tap and one from tap to ref, and one dummy unit with both terminals and its body on vss closes each end of the row. Every body terminal is on vss. Because every unit is the same device carrying the same current, (out - ref)/(tap - ref) is 10 for any sheet resistance and temperature.
+The gain network sets the gain of DDA1. It is a row of twelve identical rppd units of W/L = 2/154.23 um, 20 kOhm each. Nine units run from out to tap and one from tap to ref, and one dummy unit with both terminals and its body on vss closes each end of the row. Every body terminal is on vss. Because every unit is the same device carrying the same current, (out - ref)/(tap - ref) is 10 for any sheet resistance and temperature.
 
-The unit length was found by simulation at tt. Three lengths (70, 75 and 80 um at W = 2 um) gave 129.2 Ohm/um, and 77.115 um gives 10.0002 kOhm. With the output at ref - 0.3 V instead of ref + 0.3 V, the ratio moved by 4 ppm at slow_cold, which is the only departure from 10 that was seen.
+The unit length was first found by simulation at tt for 10 kOhm: three lengths (70, 75 and 80 um at W = 2 um) gave 129.2 Ohm/um, and 77.115 um gave 10.0002 kOhm. The unit was then doubled to 154.23 um, 19.965 kOhm at tt, to halve the gain DDA's resistive load. With the output at ref - 0.3 V instead of ref + 0.3 V, the ratio moved by 4 ppm at slow_cold, which is the only departure from 10 that was seen.
 
 ## 2 MFB network
 
@@ -29,19 +29,19 @@ cw_x adds 0.09 % to C1 in the filter. cw_sum sits on the virtual ground and cw_r
 
 The testbench (benches/networks.sp) holds the gain network's out at ref + 0.3 V and feeds ref at 0.6 V through 100 Ohm, and reads the ratio and the unit resistance from node voltages and the out current. For the MFB network it holds sum, out and ref at 0.6 V, with ref through 100 Ohm. The resistors come from two DC steps of 0.1 V (on in, then on sum). The three resistors form a star around x, which has no pin, and the three transfer conductances between pins give each arm. C1 comes from an AC run at 10 Hz with in, sum and out moved together against ref. C2 comes from a second AC run at 10 Hz with out and in driven in antiphase, which holds x at rest, so only C2 reaches the sum current. op_ok is 1 when the DC current balance closes within 1 pA at all three operating points.
 
-The figures printed by the testbench are given below.
+The figures printed by the testbench are given below, from `signoff sim signoff/eladda.toml networks --corner CORNER` at each corner.
 
 | Figure | Design | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 105 C |
 |---|---|---|---|---|
 | ratio | 10 | 10.000 | 10.000 | 10.000 |
-| ru_kohm | 10 | 10.000 | 10.894 | 9.142 |
-| r1_mohm | 1.5 | 1.49998 | 2.1814 | 0.93767 |
-| r2_mohm | 1.5 | 1.49998 | 2.1814 | 0.93767 |
-| r3_mohm | 1.5 | 1.49998 | 2.1814 | 0.93767 |
-| c1_pf | 22.5 | 22.498 | 24.737 | 20.260 |
+| ru_kohm | 20 | 19.965 | 21.750 | 18.251 |
+| r1_mohm | 1.5 | 1.5000 | 2.1814 | 0.93767 |
+| r2_mohm | 1.5 | 1.5000 | 2.1814 | 0.93767 |
+| r3_mohm | 1.5 | 1.5000 | 2.1814 | 0.93767 |
+| c1_pf | 22.5 | 22.498 | 24.736 | 20.260 |
 | c2_pf | 5 | 4.9996 | 5.4970 | 4.5023 |
 | c_ratio | 4.5 | 4.5000 | 4.5000 | 4.5000 |
-| mfb_f0_khz | 10.0 | 10.004 | 6.257 | 17.772 |
+| mfb_f0_khz | 10.0 | 10.004 | 6.2568 | 17.772 |
 | mfb_q | 0.707 | 0.7071 | 0.7071 | 0.7071 |
 | mfb_gain | -1 | -1.0000 | -1.0000 | -1.0000 |
 | op_ok | 1 | 1 | 1 | 1 |
@@ -50,17 +50,12 @@ mfb_f0_khz, mfb_q and mfb_gain are computed from the measured elements for an id
 
 ## 4 Commands
 
-The figures came from one ngspice run at each corner in a scratch folder holding the kit's start-up file with `set num_threads=1`, `set ng_nomodcheck`, `set norefvalue` and `set numdgt=10` added, and the sign-off header for each corner (hdr_tt.sp, hdr_ss.sp and hdr_ff.sp, as printed in the note Bias block, section 5). The header goes after the deck's title line, and the runs are made by the commands below, with ROOT set to the repository.
+The table of section 3 comes from the sign-off command's bench runner, one corner at a time:
 
 ```
-export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
-deck=$ROOT/benches/networks.sp
-cat $ROOT/ip/gain_network.spice $ROOT/ip/mfb_network.spice > cells_networks.spice
-for corner in tt ss ff; do
-  { head -1 $deck; cat hdr_$corner.sp; echo ".include cells_networks.spice"; tail -n +2 $deck; } > run_networks_$corner.sp
-  ngspice -b run_networks_$corner.sp > run_networks_$corner.log 2>&1
-done
-grep ' = ' run_networks_*.log
+signoff sim signoff/eladda.toml networks --corner tt
+signoff sim signoff/eladda.toml networks --corner slow_cold
+signoff sim signoff/eladda.toml networks --corner fast_hot
 ```
 
-The sign-off command was not run. Noise of the resistors, their mismatch and the networks with the DDAs in place were not simulated here.
+The networks bench has no row of its own, so `signoff run` does not run it. Noise of the resistors and their mismatch were not simulated here. The networks with the DDAs in place are simulated by the channel benches.

@@ -1,4 +1,7 @@
-* cmrr.sp  DC common-mode rejection, both bridge ends lifted together
+eladda cmrr testbench
+* ----------------------------------------------------------------------------
+* cmrr.sp                DC CMRR, bridge lifted at both ends
+* ----------------------------------------------------------------------------
 .include ip/channel.spice
 .include benches/sensor.spice
 

@@ -1,4 +1,7 @@
-* gain.sp  gain error at 1 kHz from the bridge
+eladda gain testbench
+* ----------------------------------------------------------------------------
+* gain.sp                Gain error at 1 kHz from the bridge
+* ----------------------------------------------------------------------------
 .include ip/channel.spice
 .include benches/sensor.spice
 

@@ -1,4 +1,7 @@
-* junction.sp  largest source-to-well forward bias over the input range
+eladda junction testbench
+* ----------------------------------------------------------------------------
+* junction.sp            Largest source-to-well forward bias over the input
+* ----------------------------------------------------------------------------
 .include ip/channel.spice
 .include benches/sensor.spice
 

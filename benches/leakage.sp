@@ -1,4 +1,7 @@
-* leakage.sp  input pin current through the bulk junctions
+eladda leakage testbench
+* ----------------------------------------------------------------------------
+* leakage.sp             Input pin current through the bulk junctions
+* ----------------------------------------------------------------------------
 .include ip/channel.spice
 .include benches/sensor.spice
 

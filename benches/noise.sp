@@ -1,4 +1,7 @@
-* noise.sp  output noise 1 Hz to 10 kHz, an estimate from .noise
+eladda noise testbench
+* ----------------------------------------------------------------------------
+* noise.sp               Output noise and dynamic range from .noise
+* ----------------------------------------------------------------------------
 .include ip/channel.spice
 .include benches/sensor.spice
 

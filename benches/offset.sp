@@ -1,4 +1,7 @@
-* offset.sp  input offset with a balanced bridge
+eladda offset testbench
+* ----------------------------------------------------------------------------
+* offset.sp              Input offset with a balanced bridge
+* ----------------------------------------------------------------------------
 .include ip/channel.spice
 .include benches/sensor.spice
 

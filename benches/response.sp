@@ -1,4 +1,7 @@
-* response.sp  channel frequency response from the bridge
+eladda response testbench
+* ----------------------------------------------------------------------------
+* response.sp            Channel response, corner and Butterworth shape
+* ----------------------------------------------------------------------------
 .include ip/channel.spice
 .include benches/sensor.spice
 

@@ -1,4 +1,7 @@
-* stability.sp  loop gain of each DDA as connected, Middlebrook double injection
+eladda stability testbench
+* ----------------------------------------------------------------------------
+* stability.sp           Loop gain of both DDAs as connected
+* ----------------------------------------------------------------------------
 .include benches/sensor.spice
 
 vsigp sigp gb 0

@@ -1,4 +1,7 @@
-* startup.sp  settling after a 10 us supply ramp, bias and reference applied
+eladda startup testbench
+* ----------------------------------------------------------------------------
+* startup.sp             Settling after a supply ramp
+* ----------------------------------------------------------------------------
 .include ip/channel.spice
 .include benches/sensor.spice
 

@@ -1,4 +1,7 @@
-* supply.sp  channel supply current from a transient
+eladda supply testbench
+* ----------------------------------------------------------------------------
+* supply.sp              Channel supply current from a transient
+* ----------------------------------------------------------------------------
 .include ip/channel.spice
 .include benches/sensor.spice
 

@@ -1,4 +1,7 @@
-* thd.sp  distortion at 0.6 Vpp output and 1 kHz, spectrum by thd_post.py
+eladda thd testbench
+* ----------------------------------------------------------------------------
+* thd.sp                 Distortion at full scale and 1 kHz
+* ----------------------------------------------------------------------------
 .include ip/channel.spice
 .include benches/sensor.spice
 

@@ -15,11 +15,16 @@ PYTHON  ?= python3
 setup:
 	sh scripts/setup.sh
 
-# every bench at tt, printing its figures
+# every bench at tt, printing its figures; a missed row (exit 1) is reported
+# and the loop goes on, anything worse stops it
 main: setup
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	@missed=""; \
+	for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt; status=$$?; \
+		if [ $$status -eq 1 ]; then missed="$$missed $$bench"; \
+		elif [ $$status -ne 0 ]; then exit $$status; fi; \
+	done; \
+	echo "main: benches with a row missed at tt:$${missed:- none}"
 
 # unit tests, then the whole sign-off run
 test: setup pytest signoff

@@ -9,8 +9,8 @@ The plan was read against the specification by reviewers who had no part in
 it. Each finding below was shown with a failing case, and the plan was fixed
 before design work began. The last column names the run that closes the
 finding and its state in the first transistor cut, with the figures taken
-from ``signoff sim signoff/eladda.toml BENCH --corner CORNER`` on the
-schematic.
+from ``signoff run signoff/eladda.toml`` on the schematic at the three
+locked corners.
 
 .. list-table::
    :header-rows: 1

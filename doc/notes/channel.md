@@ -22,7 +22,7 @@ The supply current is 217 uA at tt against the 290 uA limit.
 
 ## 2 Operating points
 
-The node levels below were printed from the operating point of the gain bench (`signoff sim signoff/eladda.toml gain --corner slow_cold`, and fast_hot) with the bridge balanced. They replace the plan's estimates of its section 4.
+The node levels below were printed from the operating point of the gain bench's run deck (left in build/signoff/ by `signoff run signoff/eladda.toml`) at slow_cold and fast_hot, with print lines added and the bridge balanced. They replace the plan's estimates of its section 4.
 
 | Node | slow_cold (1.08 V, -40 C) | fast_hot (1.32 V, 105 C) |
 |---|---|---|

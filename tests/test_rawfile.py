@@ -8,6 +8,7 @@ import shutil
 import struct
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -26,8 +27,26 @@ CASE   = {"binary": "tone_bin.raw", "ascii": "tone_asc.raw"}
 THD    = 10 * np.log10(10 ** (-60 / 10) + 10 ** (-70 / 10))
 
 
+_generated = []
+
+
+def generated_folder():
+    # the raw files are waveforms, so they are made here and never committed
+    if not _generated:
+        if shutil.which("ngspice") is None:
+            pytest.fail("ngspice is not on PATH, so make_raw.sp cannot run")
+        folder = Path(tempfile.mkdtemp(prefix="eladda_raw_"))
+        shutil.copy(CASES / "make_raw.sp", folder)
+        result = subprocess.run(["ngspice", "-b", "make_raw.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=120)
+        if result.returncode != 0:
+            pytest.fail("make_raw.sp failed:\n" + result.stdout + result.stderr)
+        _generated.append(folder)
+    return _generated[0]
+
+
 def case(kind):
-    path = CASES / CASE[kind]
+    path = generated_folder() / CASE[kind]
     if not path.is_file():
         pytest.fail(f"case file {path} is missing (make_raw.sp writes it)")
     return path
@@ -353,27 +372,3 @@ def test_post_needs_folder(post):
     assert code != 0
     assert stdout == ""
     assert stderr.startswith("thd_post: error: SIGNOFF_DIR")
-
-
-# ----------------------------------------------------------------------------
-# Generator
-# ----------------------------------------------------------------------------
-
-@pytest.mark.skipif(shutil.which("ngspice") is None,
-                    reason="ngspice is not on PATH")
-def test_generator_reproduces_cases(tmp_path):
-    shutil.copy(CASES / "make_raw.sp", tmp_path)
-    result = subprocess.run(["ngspice", "-b", "make_raw.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-
-    for kind, name in CASE.items():
-        fresh = read_raw(tmp_path / name)
-        committed = read_raw(case(kind))
-        assert fresh.names == committed.names
-        signal = fresh.vector("v(out)") - fresh.vector("v(ref)")
-        phasors = harmonic_levels(fresh.scale, signal, 1000.0)
-        assert abs(thd_dbc(phasors) - THD) < 0.05
-        if fresh.points == committed.points:
-            np.testing.assert_allclose(fresh.data, committed.data,
-                                       rtol=1e-12, atol=1e-15)

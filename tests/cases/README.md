@@ -2,9 +2,9 @@
 
 ## 1. Generated files
 
-The raw files here are generated, not hand-written. Each is written by the ngspice deck make_raw.sp in this folder, and both come from one transient run, so they hold the same points. The deck needs no PDK models. It sums three sine sources and halves them with two equal resistors, so the difference v(out) - v(ref) is a known tone.
+The THD reader's test tone is written by the ngspice deck make_raw.sp in this folder. The deck needs no PDK models. It sums three sine sources and halves them with two equal resistors, so the difference v(out) - v(ref) is a known tone. The raw files it writes are waveforms, so they are never committed. The test suite runs the deck once in a scratch folder at its start, and it fails if ngspice is missing or the deck fails.
 
-The committed files are listed below.
+The files involved are listed below.
 
 | File         | Written by  | Format                  | Vectors              |
 |--------------|-------------|-------------------------|----------------------|
@@ -24,10 +24,6 @@ The tone at v(out) - v(ref) has the content below, over 5 ms with a step limit o
 
 The THD over harmonics 2 to 10 is therefore -59.586 dBc. The common level of both nodes is 0.6 V.
 
-## 3. Regenerating
+## 3. Running the deck by hand
 
-Run the deck from this folder after any change to it, and commit the deck and both raw files together:
-
-    cd tests/cases && ngspice -b make_raw.sp
-
-The test suite fails if either raw file is missing. When ngspice is on PATH, the suite also reruns the deck in a scratch folder and checks that the fresh files give the same figures as the committed ones.
+    cd /tmp && cp $ROOT/tests/cases/make_raw.sp . && ngspice -b make_raw.sp

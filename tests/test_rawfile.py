@@ -2,6 +2,7 @@
 # test_rawfile.py        Raw file reader and THD post script
 # ----------------------------------------------------------------------------
 
+import atexit
 import importlib.util
 import os
 import shutil
@@ -36,6 +37,7 @@ def generated_folder():
         if shutil.which("ngspice") is None:
             pytest.fail("ngspice is not on PATH, so make_raw.sp cannot run")
         folder = Path(tempfile.mkdtemp(prefix="eladda_raw_"))
+        atexit.register(shutil.rmtree, folder, True)
         shutil.copy(CASES / "make_raw.sp", folder)
         result = subprocess.run(["ngspice", "-b", "make_raw.sp"], cwd=folder,
                                 capture_output=True, text=True, timeout=120)

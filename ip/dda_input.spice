@@ -48,7 +48,7 @@ xnoc o1  vbnc o1b vss sg13_lv_nmos w={wncas} l={lncas} ng={ngncas}
 * cascode gate, one reference unit into a long diode
 xbp  bpc  vbp  vdd vdd sg13_lv_pmos w={wunit} l={ltail} ng=1
 xbpc vbnc vbpc bpc vdd sg13_lv_pmos w={wunit} l={lcas} ng=1
-xbn  vbnc vbnc vss vss sg13_lv_nmos w={wbn} l={lbn} ng=1           $ VGS about 0.2 V above the load's
+xbn  vbnc vbnc vss vss sg13_lv_nmos w={wbn} l={lbn} ng=1           $ puts the cascode gate near the load's gate voltage
 
 * ============================================================================
 * Estimated loads

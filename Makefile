@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/eladda.toml
+CONFIGS := signoff/eladda.toml signoff/dda.toml
 BENCHES := gain thd noise cmrr offset stability supply junction response \
            startup leakage input_device bias networks
 BENCH   ?= response
@@ -32,8 +33,11 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, even after one fails, so that each verdict is printed
 signoff:
-	signoff run $(CONFIG)
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 # one bench at one corner: make bench BENCH=thd CORNER=slow_cold
 bench:

@@ -10,7 +10,7 @@ BENCH   ?= response
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup main test pytest signoff bench clean
+.PHONY: setup main test pytest layout signoff bench clean
 
 # tools and Python packages
 setup:
@@ -33,8 +33,14 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# drawn cells, from their scripts
+layout: build/gds/dda.gds
+
+build/gds/dda.gds: layout/dda.py
+	$(PYTHON) layout/dda.py -o $@
+
 # every configuration, even after one fails, so that each verdict is printed
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status

@@ -12,14 +12,14 @@ xc vdd 0 inp inn ref ib out channel
 
 .control
 dc vsigp -0.072 0.072 0.004
-let f1 = vecmax(v(xc.xdda1.xin.sa) - v(inn))
-let f2 = vecmax(v(xc.xdda1.xin.sa) - v(inp))
-let f3 = vecmax(v(xc.xdda1.xin.sb) - v(xc.tap))
-let f4 = vecmax(v(xc.xdda1.xin.sb) - v(ref))
-let f5 = vecmax(v(xc.xdda2.xin.sa) - v(ref))
-let f6 = vecmax(v(xc.xdda2.xin.sa) - v(xc.sum))
-let f7 = vecmax(v(xc.xdda2.xin.sb) - v(xc.sum))
-let f8 = vecmax(v(xc.xdda2.xin.sb) - v(ref))
+let f1 = vecmax(v(xc.xdda1.sa) - v(inn))
+let f2 = vecmax(v(xc.xdda1.sa) - v(inp))
+let f3 = vecmax(v(xc.xdda1.sb) - v(xc.tap))
+let f4 = vecmax(v(xc.xdda1.sb) - v(ref))
+let f5 = vecmax(v(xc.xdda2.sa) - v(ref))
+let f6 = vecmax(v(xc.xdda2.sa) - v(xc.sum))
+let f7 = vecmax(v(xc.xdda2.sb) - v(xc.sum))
+let f8 = vecmax(v(xc.xdda2.sb) - v(ref))
 let largest = f1
 foreach value f2 f3 f4 f5 f6 f7 f8
   let next = $value

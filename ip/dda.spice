@@ -16,7 +16,7 @@ xcasd vbpc vbpc vdd  vdd sg13_lv_pmos w=2u  l=6u  ng=1        $ cascode gate abo
 * ============================================================================
 * Input stage
 * ============================================================================
-xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb dda_input
+xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vbnc dda_input
 + win=2200u   lin=10u   ngin=220     $ 22,000 um2 each, flicker sets the dynamic range
 + wrep=100u   lrep=10u  ngrep=10     $ 0.25 uA at half the inputs' density, about 0.18 V of forward bias at tt
 + wtail=100u  ltail=2u  ngtail=25    $ 25 uA a pair
@@ -24,7 +24,6 @@ xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb dda_input
 + wload=160u  lload=40u ngload=10    $ W/L of 4, VGS near 0.32 V leaves the cascode room at fast_hot
 + wncas=160u  lncas=10u ngncas=10
 + wunit=4u    wbn=3.2u  lbn=14u      $ diode sized so that the cascodes saturate at both corners
-+ cwell=2p                           $ estimated well of 25,000 um2 to substrate
 
 * ============================================================================
 * Output stage

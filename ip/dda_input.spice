@@ -5,7 +5,7 @@
 * to nd) and v4 (drain to o1), so o1 rises with (v1 - v2) - (v3 - v4). Every
 * input device sits in its own n-well, which is the input.
 
-.subckt dda_input vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb
+.subckt dda_input vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vbnc
 + win=2200u   lin=10u   ngin=220
 + wrep=100u   lrep=10u  ngrep=10
 + wtail=100u  ltail=2u  ngtail=25
@@ -13,7 +13,6 @@
 + wload=160u  lload=40u ngload=10
 + wncas=160u  lncas=10u ngncas=10
 + wunit=4u    wbn=3.2u  lbn=14u
-+ cwell=2p    cwire=0.2p
 
 * ============================================================================
 * Tails, low-voltage cascode
@@ -50,16 +49,4 @@ xbp  bpc  vbp  vdd vdd sg13_lv_pmos w={wunit} l={ltail} ng=1
 xbpc vbnc vbpc bpc vdd sg13_lv_pmos w={wunit} l={lcas} ng=1
 xbn  vbnc vbnc vss vss sg13_lv_nmos w={wbn} l={lbn} ng=1           $ puts the cascode gate near the load's gate voltage
 
-* ============================================================================
-* Estimated loads
-* ============================================================================
-cw1  v1 vss {cwell}                                          $ estimated n-well to substrate
-cw2  v2 vss {cwell}
-cw3  v3 vss {cwell}
-cw4  v4 vss {cwell}
-cwa  sa vss {cwire}                                          $ estimated wire load
-cwb  sb vss {cwire}
-cwd  nd vss {cwire}
-cwn  vbnc vss {cwire}
-cwo  o1 vss {cwire}
 .ends dda_input

@@ -7,7 +7,6 @@
 + wsrc=360u  lsrc=2u   ngsrc=90
 + rzw=1u      rzl=20u
 + ccw=100u    ccl=100u
-+ cwire=0.2p
 
 xcs  out in  vss vss sg13_lv_nmos w={wcs} l={lcs} ng={ngcs}  $ same density as the mirror load, no systematic offset
 xld  out vbp vdd vdd sg13_lv_pmos w={wsrc}  l={lsrc}  ng={ngsrc}   $ a count of reference units
@@ -15,6 +14,4 @@ xld  out vbp vdd vdd sg13_lv_pmos w={wsrc}  l={lsrc}  ng={ngsrc}   $ a count of 
 * Miller compensation
 xrz  in  mz  vss rppd w={rzw} l={rzl}                        $ nulling resistor near 1/gm of xcs
 xcc  mz  out cap_cmim w={ccw} l={ccl}                        $ sets the unity-gain frequency with gmb
-
-cwo  out vss {cwire}                                         $ estimated wire load
 .ends second_stage

@@ -10,7 +10,7 @@ BENCH   ?= response
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup main test pytest signoff bench clean
+.PHONY: setup main test pytest signoff bench crossings clean
 
 # tools and Python packages
 setup:
@@ -42,6 +42,10 @@ signoff:
 # one bench at one corner: make bench BENCH=thd CORNER=slow_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every row bench once at each crossing of benches/crossings.toml, outside CI
+crossings: setup
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -11,6 +11,18 @@ esign sign gb sigp gb -1
 xc vdd 0 inp inn ref ib out channel
 
 .control
+* The transient fallback is off, so an operating point that does not
+* converge stops the run instead of leaving the channel where it fell.
+optran 1 1 1 0 0 0
+op
+
+* working channel
+let offset_mv = 1000 * (v(out) - v(ref))
+if abs(offset_mv) > 150
+  echo "void: OUT is $&offset_mv mV from REF at the operating point"
+  quit 0
+end
+
 dc vsigp -0.072 0.072 0.004
 let f1 = vecmax(v(xc.xdda1.xin.sa) - v(inn))
 let f2 = vecmax(v(xc.xdda1.xin.sa) - v(inp))

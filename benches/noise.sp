@@ -10,13 +10,32 @@ vsign sign gb dc 0
 xc vdd 0 inp inn ref ib out channel
 
 .control
+* The transient fallback is off, so an operating point that does not
+* converge stops the run instead of leaving the channel where it fell.
+optran 1 1 1 0 0 0
 op
 
-* differential gain at 1 kHz, for the input-referred density
+* working channel
+let offset_mv = 1000 * (v(out) - v(ref))
+if abs(offset_mv) > 150
+  echo "void: OUT is $&offset_mv mV from REF at the operating point"
+  quit 0
+end
+
+* signed gain at 1 kHz, for the input-referred density
+* The window of 8 to 12 is far wider than the gain row's 2 %, so it voids
+* only a channel that is dead, latched, inverted or tapped wrongly.
 ac lin 1 1k 1k
-let gain = abs((v(out) - v(ref)) / (v(inp) - v(inn)))
-let gain_1k = gain
-set gain_1k = "$&gain_1k"
+let response = (v(out) - v(ref)) / (v(inp) - v(inn))
+let gain = abs(response)
+if real(response) < 0
+  let gain = -gain
+end
+if gain < 8 | gain > 12
+  echo "void: gain of $&gain at 1 kHz, outside 8 to 12"
+  quit 0
+end
+set gain_1k = "$&gain"
 
 * flicker included, integrated from 1 Hz to 10 kHz
 noise v(out, ref) vsigp dec 20 1 10k

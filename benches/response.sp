@@ -10,9 +10,34 @@ vsign sign gb dc 0 ac -1
 xc vdd 0 inp inn ref ib out channel
 
 .control
+* The transient fallback is off, so an operating point that does not
+* converge stops the run instead of leaving the channel where it fell.
+optran 1 1 1 0 0 0
 op
+
+* working channel
+let offset_mv = 1000 * (v(out) - v(ref))
+if abs(offset_mv) > 150
+  echo "void: OUT is $&offset_mv mV from REF at the operating point"
+  quit 0
+end
+
 ac dec 50 10 1meg
-let gain = abs((v(out) - v(ref)) / (v(inp) - v(inn)))
+let response = (v(out) - v(ref)) / (v(inp) - v(inn))
+
+* signed gain at 10 Hz
+* The window of 8 to 12 is far wider than the gain row's 2 %, so it voids
+* only a channel that is dead, latched, inverted or tapped wrongly.
+let gain_10 = abs(response[0])
+if real(response[0]) < 0
+  let gain_10 = -gain_10
+end
+if gain_10 < 8 | gain_10 > 12
+  echo "void: gain of $&gain_10 at 10 Hz, outside 8 to 12"
+  quit 0
+end
+
+let gain = abs(response)
 let gain_db = db(gain)
 meas ac g_dc find gain_db at=10
 let rel_db = gain_db - g_dc

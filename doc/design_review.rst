@@ -115,8 +115,8 @@ as a row of the project's own configuration.
      - serious
      - The start-up bench settles against the working channel's operating
        point and reports a failing time when it ends outside 6 mV.
-     - startup and startup_target. Met, 18.3 us at tt and 24.3 us at
-       slow_cold.
+     - startup and startup_target. Met, 132.8 us at tt and 252.9 us at
+       slow_cold with the corrected bench (D7).
    * - S5
      - No row checks that the response is Butterworth. A Q of 1 passes both
        frequency rows with 1.25 dB of peaking.
@@ -124,3 +124,60 @@ as a row of the project's own configuration.
      - Peaking and the attenuation at twice the measured -3 dB frequency.
      - butterworth_peaking (at most 0.012 dB) and butterworth_rolloff
        (12.45 to 12.56 dB against 12.3 dB ideal). Met at every corner.
+
+3 Review of the first transistor cut
+====================================
+
+The landed first cut was read again as netlists, operating points and
+waveforms, with the planted faults applied. The rows below are the findings
+that the benches close. Their figures come from ``signoff sim
+signoff/eladda.toml BENCH --corner CORNER`` on the schematic, one bench at
+one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - D5
+     - With the filter DDA's inputs swapped the output latches 566 mV below
+       REF at tt, and the stability, cmrr, noise and offset benches still
+       pass, because the stability deck was a copy of the channel and no
+       bench checked its operating point.
+     - serious
+     - Every bench that starts from an operating point voids its run when
+       OUT is more than 150 mV from REF or its measured gain lies outside
+       8 to 12. Stability probes ip/channel.spice itself, and CMRR is taken
+       against the differential gain of the same deck.
+     - filter_inputs_swapped against startup_target, phase_margin_dda2,
+       cmrr and dynamic_range. At tt each of those benches voids with OUT
+       566 mV below REF, so each row is not measured and fails. The
+       dynamic_range entry is pending until that row is met without the
+       fault.
+   * - D6
+     - Pair A swapped gives OUT - REF = -10 (INP - INN), and every row
+       passes at tt because the gain bench takes the magnitude.
+     - serious
+     - Gain error from the signed gain against +10.
+     - gain_pair_a_swapped against gain_error, 198.9 % at tt. The gain
+       windows of the noise, cmrr, response and stability benches void the
+       same channel.
+   * - D7
+     - The start-up bench ramps only the channel's supply.
+     - minor
+     - Supply, bridge excitation and bias current ramped together in
+       10 us, and a second case with the bias current 1 ms late.
+     - startup and startup_late_bias, met at every locked corner. Settling
+       takes 132.8 to 252.9 us, and 1126 to 1244 us with the late bias,
+       both worst at slow_cold.
+   * - D9
+     - The systematic offset is not stated.
+     - minor
+     - offset_mean, the mean of the 20-sample run at every locked corner,
+       held within the 3 mV offset budget.
+     - Met. 0.84 mV at tt, 0.19 mV at slow_cold, 2.16 mV at fast_hot,
+       1.42 mV at slow_hot and 2.23 mV at fast_hot_low.

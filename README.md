@@ -37,6 +37,10 @@ The table below is the sign-off command's table from `signoff run signoff/eladda
 
 The configuration adds rows of its own for the cases of the design review (doc/design_review.rst): gain error over the mismatch run (1.81 %, met), THD with 9 mV of input offset (-37.1 dBc at fast_hot, missed), gain, THD and CMRR at ff on 1.08 V and 105 C (1.11 %, -57.5 dBc and 68.5 dB, THD missed), passband peaking (0.012 dB), roll-off at twice the -3 dB frequency (12.45 to 12.56 dB) and the start-up target (21.3 mV at most). The design notes are in doc/notes/, the channel's in doc/notes/channel.md.
 
+Every bench that starts from an operating point first checks that the channel works there. When OUT lies more than 150 mV from REF, or the gain that the bench measures lies outside 8 to 12, the run prints its reason and no figure, and its row is not measured and fails. These benches switch off ngspice's transient fallback for the operating point, so one that does not converge ends the run with an error. The gain error is taken from the signed gain, so an inverted channel reads near 200 %. CMRR is the differential gain measured in the same deck over the common-mode gain. The stability bench is a script (benches/stability.py) that inserts its loop probes into ip/channel.spice itself and simulates the result. The start-up bench ramps the supply, the bridge excitation and the bias current together in 10 us, and the startup_late_bias row brings the bias current 1 ms late. The offset bench also gives the mean of its mismatch run at every locked corner (offset_mean).
+
+The start-up figures in the table came from a deck whose settling test was broken (doc/notes/failure_startup_settling.md). The corrected bench gives 132.8 us at tt and 252.9 us at slow_cold, and 1127 and 1244 us with the bias current 1 ms late (`signoff sim signoff/eladda.toml startup --corner CORNER`).
+
 ## 2 Use
 
 Two commands set everything up on a fresh machine and run it from the project's root.
@@ -55,7 +59,7 @@ The project needs the machine's own tools: ngspice with the IHP SG13G2 kit under
 | Path | Contents |
 |---|---|
 | ip/ | hand-written SPICE, one block a file: bias, dda_input, second_stage, dda, dda_filter, gain_network, mfb_network, channel |
-| benches/ | plain ngspice decks, one a row, the bench bridge (sensor.spice) and the THD post script |
+| benches/ | plain ngspice decks, one a row, the bench bridge (sensor.spice), the THD post script and the stability script |
 | eladda/ | the raw-file reader and the spectrum code used by the post script |
 | signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |

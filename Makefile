@@ -10,7 +10,7 @@ BENCH   ?= response
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup main test pytest layout signoff bench clean
+.PHONY: setup main test pytest layout signoff bench crossings clean
 
 # tools and Python packages
 setup:
@@ -48,6 +48,10 @@ signoff: layout
 # one bench at one corner: make bench BENCH=thd CORNER=slow_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every row bench once at each crossing of benches/crossings.toml, outside CI
+crossings: setup
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

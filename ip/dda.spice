@@ -9,8 +9,8 @@
 * ============================================================================
 * PMOS reference, 4 units at 1 uA each
 * ============================================================================
-xref  rc   vbp  vdd  vdd sg13_lv_pmos w=16u l=2u ng=4         $ unit finger 4u/2u shared with tails and load
-xrefc vbp  vbpc rc   vdd sg13_lv_pmos w=16u l=1u ng=4
+xref  rc   vbp  vdd  vdd sg13_lv_pmos w=32u l=2u ng=4         $ unit finger 8u/2u shared with tails and load
+xrefc vbp  vbpc rc   vdd sg13_lv_pmos w=32u l=1u ng=4
 xcasd vbpc vbpc vdd  vdd sg13_lv_pmos w=2u  l=6u  ng=1        $ cascode gate about 0.15 V under the tail gate
 
 * ============================================================================
@@ -19,18 +19,18 @@ xcasd vbpc vbpc vdd  vdd sg13_lv_pmos w=2u  l=6u  ng=1        $ cascode gate abo
 xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vbnc dda_input
 + win=2200u   lin=10u   ngin=220     $ 22,000 um2 each, flicker sets the dynamic range
 + wrep=100u   lrep=10u  ngrep=10     $ 0.25 uA at half the inputs' density, about 0.18 V of forward bias at tt
-+ wtail=100u  ltail=2u  ngtail=25    $ 25 uA a pair
-+ wcas=100u   lcas=1u   ngcas=25
++ wtail=200u  ltail=2u  ngtail=25    $ 25 uA a pair
++ wcas=200u   lcas=1u   ngcas=25
 + wload=160u  lload=40u ngload=10    $ W/L of 4, VGS near 0.32 V leaves the cascode room at fast_hot
 + wncas=160u  lncas=10u ngncas=10
-+ wunit=4u    wbn=3.2u  lbn=14u      $ diode sized so that the cascodes saturate at both corners
++ wunit=8u    wbn=3.2u  lbn=14u      $ diode sized so that the cascodes saturate at both corners
 
 * ============================================================================
 * Output stage
 * ============================================================================
 xout vdd vss o1 out vbp second_stage
-+ wcs=576u    lcs=40u   ngcs=72      $ the load's density, so o1 sits at nd
-+ wsrc=360u   lsrc=2u   ngsrc=90     $ 90 uA, gm for loop gain into the 200 kOhm divider
++ wcs=72u     lcs=5u    ngcs=9       $ the load's W/L, short to keep its gate load off o1
++ wsrc=720u   lsrc=2u   ngsrc=90     $ 90 uA, gm for loop gain into the 200 kOhm divider
 + rzw=1u      rzl=20u                $ about 1/gm of xcs
 + ccw=100u    ccl=100u               $ 15 pF, 62 deg of margin at fast_hot with the tap pole
 .ends dda

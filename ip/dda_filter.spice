@@ -9,8 +9,8 @@
 * ============================================================================
 * PMOS reference, 3 units at 1 uA each
 * ============================================================================
-xref  rc   vbp  vdd  vdd sg13_lv_pmos w=24u l=4u ng=3         $ 8u/4u unit, four times the gain DDA's area for flicker
-xrefc vbp  vbpc rc   vdd sg13_lv_pmos w=24u l=2u ng=3
+xref  rc   vbp  vdd  vdd sg13_lv_pmos w=48u l=4u ng=3         $ 16u/4u unit, four times the gain DDA's area for flicker
+xrefc vbp  vbpc rc   vdd sg13_lv_pmos w=48u l=2u ng=3
 xcasd vbpc vbpc vdd  vdd sg13_lv_pmos w=2u  l=6u  ng=1        $ cascode gate about 0.15 V under the tail gate
 
 * ============================================================================
@@ -19,18 +19,18 @@ xcasd vbpc vbpc vdd  vdd sg13_lv_pmos w=2u  l=6u  ng=1        $ cascode gate abo
 xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vbnc dda_input
 + win=200u    lin=10u   ngin=20      $ 2,000 um2, small bulk capacitance on the summing node
 + wrep=48u    lrep=80u  ngrep=4      $ large, its noise reaches the summing node through the wells
-+ wtail=120u  ltail=4u  ngtail=15    $ 15 uA a pair, 8u/4u units for less flicker
-+ wcas=120u   lcas=2u   ngcas=15
++ wtail=240u  ltail=4u  ngtail=15    $ 15 uA a pair, 8u/4u units for less flicker
++ wcas=240u   lcas=2u   ngcas=15
 + wload=24u   lload=10u ngload=3     $ short, keeps the Miller node light
 + wncas=24u   lncas=2.5u ngncas=3
-+ wunit=8u    wbn=1.6u  lbn=14u
++ wunit=16u    wbn=1.6u  lbn=14u
 
 * ============================================================================
 * Output stage
 * ============================================================================
 xout vdd vss o1 out vbp second_stage
 + wcs=48u     lcs=10u   ngcs=6       $ the load's density
-+ wsrc=240u   lsrc=4u   ngsrc=30     $ 30 uA into C2, the load and the MFB resistors
++ wsrc=480u   lsrc=4u   ngsrc=30     $ 30 uA into C2, the load and the MFB resistors
 + rzw=1u      rzl=20u
 + ccw=70u     ccl=70u                $ 7.4 pF, 69 deg of margin at fast_hot
 

@@ -18,7 +18,7 @@ xcasd vbpc vbpc vdd  vdd sg13_lv_pmos w=2u  l=6u  ng=1        $ cascode gate abo
 * ============================================================================
 xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vbnc dda_input
 + win=200u    lin=10u   ngin=20      $ 2,000 um2, small bulk capacitance on the summing node
-+ wrep=48u    lrep=80u  ngrep=4      $ large, its noise reaches the summing node through the wells
++ wrep=96u    lrep=80u  ngrep=8      $ 0.3 uA, large, its noise reaches the summing node through the wells
 + wtail=240u  ltail=4u  ngtail=15    $ 15 uA a pair, 8u/4u units for less flicker
 + wcas=240u   lcas=2u   ngcas=15
 + wload=24u   lload=10u ngload=3     $ short, keeps the Miller node light

@@ -22,6 +22,7 @@ PSD          = (14, 0)
 NWELL        = (31, 0)
 PWELL_BLOCK  = (46, 21)
 DIGISUB      = (60, 0)
+IND          = (27, 0)
 
 TIE_REACH    = 20.0           # LU.b
 CIRCLE_SIDES = 256            # reach disc, 1.5 nm short of the radius at worst
@@ -34,6 +35,7 @@ class WideRule:
     width: float              # lines wider than this
     run: float                # over a parallel run longer than this
     space: float
+    exclude: tuple = ()       # layers under which no line counts as wide
 
 
 WIDE_RULES = (
@@ -41,7 +43,7 @@ WIDE_RULES = (
     WideRule("M1.f",   ((8, 0),),                               10.0, 10.0, 0.60),
     WideRule("Mn.e",   ((10, 0), (30, 0), (50, 0), (67, 0)),    0.39,  1.0, 0.24),
     WideRule("Mn.f",   ((10, 0), (30, 0), (50, 0), (67, 0)),    10.0, 10.0, 0.60),
-    WideRule("TM2.bR", ((134, 0),),                             5.0,  50.0, 5.00),
+    WideRule("TM2.bR", ((134, 0),),                             5.0,  50.0, 5.00, (IND,)),
 )
 
 
@@ -88,10 +90,7 @@ def region(layout, top, *layers):
 
 def markers(edge_pairs):
     """Merged marker polygons, so a gap seen from both of its sides counts once."""
-    found = db.Region()
-    for pair in edge_pairs.each():
-        found.insert(pair.to_polygon(1))
-    return found.merged()
+    return edge_pairs.polygons(1).merged()
 
 
 # ============================================================================
@@ -130,10 +129,13 @@ def wide_space(layout, top, rule):
         metal = region(layout, top, layer)
         if metal.is_empty():
             continue
-        wide = metal.sized(-half).sized(half) & metal
+        wide = metal - region(layout, top, *rule.exclude)
+        wide = wide.sized(-half).sized(half) & wide
+        # Shielding is off because a wide line hides a gap that its own copy in
+        # the wide region faces, and two wide lines would then pass unseen.
         pairs = metal.separation_check(
             wide, round(rule.space / layout.dbu), False, db.Region.Projection, None,
-            round(rule.run / layout.dbu) + 1, None)
+            round(rule.run / layout.dbu) + 1, None, False)
         found.insert(markers(pairs))
     return found.merged()
 

@@ -13,7 +13,10 @@ from eladda.rules import RuleError, check, main
 ACTIV  = (1, 0)
 CONT   = (6, 0)
 METAL1 = (8, 0)
+METAL2 = (10, 0)
 METAL3 = (30, 0)
+METAL5 = (67, 0)
+IND    = (27, 0)
 TOP2   = (134, 0)
 PSD    = (14, 0)
 NWELL  = (31, 0)
@@ -136,9 +139,32 @@ def test_upper_metal_space_beside_a_wide_line(tmp_path, space, expected):
     assert counts(tmp_path, lines(METAL3, 0.5, space, 5.0))["wide_mn_e"] == expected
 
 
+@pytest.mark.parametrize("width, expected", [(0.38, 0), (0.40, 1)])
+def test_metal2_width_threshold(tmp_path, width, expected):
+    assert counts(tmp_path, lines(METAL2, width, 0.22, 5.0))["wide_mn_e"] == expected
+
+
+@pytest.mark.parametrize("space, run, expected", [(0.55, 12, 1), (0.65, 12, 0), (0.55, 9, 0)])
+def test_metal5_very_wide_lines(tmp_path, space, run, expected):
+    found = counts(tmp_path, lines(METAL5, 12, space, run, other=12, length=16))
+    assert found["wide_mn_f"] == expected
+    assert found["wide_mn_e"] == 0
+
+
 @pytest.mark.parametrize("space, run, expected", [(4.9, 60, 1), (5.1, 60, 0), (4.9, 40, 0)])
 def test_top_metal2_wide_lines(tmp_path, space, run, expected):
     assert counts(tmp_path, lines(TOP2, 6, space, run, other=2.0, length=70))["wide_tm2_br"] == expected
+
+
+@pytest.mark.parametrize("width, expected", [(4.9, 0), (5.1, 1)])
+def test_top_metal2_width_threshold(tmp_path, width, expected):
+    assert counts(tmp_path, lines(TOP2, width, 4.0, 60, other=2.0, length=70))["wide_tm2_br"] == expected
+
+
+def test_top_metal2_under_an_inductor_is_not_judged(tmp_path):
+    inductor = {IND: [(-1, -1, 71, 7)]}
+    found = counts(tmp_path, lines(TOP2, 6, 4.0, 60, other=2.0, length=70), inductor)
+    assert found["wide_tm2_br"] == 0
 
 
 def test_a_gap_between_two_wide_lines_counts_once(tmp_path):
@@ -193,6 +219,10 @@ def test_command_line(tmp_path, capsys):
     assert "wide_space = 0" in printed.splitlines()
     assert main([str(tmp_path / "absent.gds")]) == 2
     assert "rules: error:" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"GDS" * 100)
+    assert main([str(garbled)]) == 2
+    assert "not a readable layout" in capsys.readouterr().err
 
 
 def test_distances_in_the_cases():

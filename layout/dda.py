@@ -88,7 +88,7 @@ GRID           = 0.005
 PITCH          = 0.6          # lanes and tracks on Metal2
 TRACK          = 0.3
 TRUNK          = 0.4          # Metal3 trunks
-TRUNK_PITCH    = 1.0
+TRUNK_PITCH    = 0.8
 GAP_SHARED     = 0.6          # Activ to Activ in one well or substrate
 GAP_WELLS      = 2.7          # Activ to Activ in wells of two nets
 ROW_SPACE      = 1.2
@@ -407,7 +407,11 @@ def via_stack(drawing, bottom, top, x, y, columns=2):
 
 
 def draw_passives(drawing, x0, y0):
-    """Capacitor units in a square array on the left, resistor on the right; returns the top right corner."""
+    """Capacitor units in a square array on the left, resistor on the right.
+
+    Returns the top right corner and the height below which the passives
+    have Metal2.
+    """
     width, length = CAPACITOR["w"], CAPACITOR["l"]
     side = math.ceil(max(width / CAP_UNIT_MAX, length / CAP_UNIT_MAX, math.sqrt(width * length / CAP_UNIT_MAX ** 2)))
     unit_w, unit_l = snap(width / side), snap(length / side)
@@ -456,7 +460,7 @@ def draw_passives(drawing, x0, y0):
         via1(drawing, side_x, lane_y[net])
         drawing.box("metal2", x0 - 0.5, lane_y[net] - TRACK / 2, side_x + 0.3, lane_y[net] + TRACK / 2)
         drawing.lanes.append(Lane(net, lane_y[net], x0 - 0.5))
-    return rx + RESISTOR["w"] + 2.0, max(span_y, high)
+    return rx + RESISTOR["w"] + 2.0, max(span_y, high), y_top + 1.0
 
 
 # ============================================================================
@@ -497,8 +501,9 @@ def build():
     drawing = Drawing(layout, layout.create_cell("dda"))
 
     # one PCell variant for each unit shape
+    layout_groups = groups()
     mos = {}
-    for rows in groups().values():
+    for rows in layout_groups.values():
         for row in rows:
             for unit in row.units:
                 key = unit.kind, unit.finger, unit.length, unit.fingers
@@ -506,22 +511,33 @@ def build():
                     mos[key] = layout.create_cell(unit.kind, "SG13_dev", {
                         "w": f"{snap(unit.finger * unit.fingers):g}u", "l": f"{unit.length:g}u", "ng": str(unit.fingers)})
 
-    # passives at the bottom, then each group in its guard ring
-    x0 = RING_SPACE + RING
-    right, y = draw_passives(drawing, x0, RING_SPACE + RING + 3.0)
-    guard_ring(drawing, x0, RING_SPACE + RING - 3.0, right, y)
-    y += 2 * (RING_SPACE + RING) + GROUP_SPACE
-    for name, rows in groups().items():
-        bottom, widest = y, 0.0
-        for row in rows:
-            y, row_right = draw_row(drawing, row, x0, y, mos)
-            widest = max(widest, row_right)
-            y += ROW_SPACE
-        guard_ring(drawing, x0, bottom - 0.2, widest, y - ROW_SPACE + 0.2)
-        y += 2 * (RING_SPACE + RING) + GROUP_SPACE
+    # passives at the lower left, PMOS group beside them
+    # The PMOS lanes cross the capacitor on Metal2 to reach the trunks, so the
+    # group sits above the capacitor's terminals.
+    margin = RING_SPACE + RING
+    right, top, terminals = draw_passives(drawing, margin, margin + 3.0)
+    passives = guard_ring(drawing, margin, margin - 3.0, right, top)
+    beside = passives[2] + GROUP_SPACE + margin
+    pmos = draw_group(drawing, layout_groups["pmos"], beside, terminals + GROUP_SPACE + margin, mos)
+
+    # NMOS group, then the input array
+    y = max(passives[3], pmos[3]) + GROUP_SPACE + margin
+    for name in ("nmos", "inputs"):
+        ring = draw_group(drawing, layout_groups[name], margin, y, mos)
+        y = ring[3] + GROUP_SPACE + margin
 
     draw_trunks(drawing, -0.5)
     return drawing
+
+
+def draw_group(drawing, rows, x0, y, mos):
+    """Rows stacked from y up inside one guard ring; returns the ring's outer box."""
+    bottom, widest = y, 0.0
+    for row in rows:
+        y, row_right = draw_row(drawing, row, x0, y, mos)
+        widest = max(widest, row_right)
+        y += ROW_SPACE
+    return guard_ring(drawing, x0, bottom - 0.2, widest, y - ROW_SPACE + 0.2)
 
 
 def well_summary(drawing):

@@ -23,12 +23,14 @@ cwtap tap vss 0.2p
 cwsum sum vss 0.2p
 cwout out vss 0.3p
 
-* Gain DDA input wells to substrate, 31,000 um2 and 5,100 um of edge a net
-* at 0.6 V of reverse bias. They stay at this level because Magic's
-* extraction of the kit leaves n-well junctions out, and the drawn dda must
-* hold no plain capacitor. layout/dda.py prints the figures for new sizes.
-cwinn inn vss 3.1p
-cwinp inp vss 3.1p
-cwtap3 tap vss 3.1p
-cwref ref vss 3.1p
+* Gain DDA input wells to substrate, 30,900 um2 and 5,140 um of edge a net,
+* 3.46 pF at 0.6 V of reverse bias by the kit's n-well diode (ddnwpsub).
+* They are carried here because Magic's extraction of the kit leaves n-well
+* junctions out, and the drawn dda must hold no plain capacitor. The replica
+* wells on sa and sb (0.16 pF each) are inside dda and are not carried.
+* layout/dda.py prints these figures for new sizes.
+cwinn inn vss 3.46p
+cwinp inp vss 3.46p
+cwtap3 tap vss 3.46p
+cwref ref vss 3.46p
 .ends channel

@@ -97,6 +97,13 @@ RING           = 1.0
 RING_SPACE     = 1.5
 GROUP_SPACE    = 4.0
 
+# N-well to substrate junction, the kit's ddnwpsub diode with no pWellBlock
+# gap, at the input common mode. Magic extracts no such junction, so these
+# figures are carried as estimated loads in ip/channel.spice.
+WELL_BIAS      = 0.6                          # V reverse
+WELL_AREA      = (70.13e-18, 0.3357, 0.3874)  # F/um2, vj, mj
+WELL_EDGE      = (471.3e-18, 0.6372, 0.2843)  # F/um, php, mjsw
+
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
     "psd": (14, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
@@ -541,13 +548,18 @@ def draw_group(drawing, rows, x0, y, mos):
 
 
 def well_summary(drawing):
+    """Area, edge and junction capacitance of the wells of each signal net."""
     lines = []
     for net in ("v1", "v2", "v3", "v4", "sa", "sb"):
         region = db.Region()
         for box in drawing.wells.get(net, []):
             region.insert(box.to_itype(0.001))
         region.merge()
-        lines.append(f"{net:4s} well {region.area() * 1e-6:10.1f} um2 {region.perimeter() * 1e-3:8.1f} um")
+        area, edge = region.area() * 1e-6, region.perimeter() * 1e-3
+        bottom, side = WELL_AREA, WELL_EDGE
+        farad = (area * bottom[0] / (1 + WELL_BIAS / bottom[1]) ** bottom[2]
+                 + edge * side[0] / (1 + WELL_BIAS / side[1]) ** side[2])
+        lines.append(f"{net:4s} well {area:10.1f} um2 {edge:8.1f} um {farad * 1e12:6.2f} pF")
     return lines
 
 

@@ -27,7 +27,7 @@ def crossing_corners():
 
 
 def run_bench(bench, corner, cores):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(cores)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "-j", str(cores)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     rows = {}
     for line in done.stdout.splitlines():

@@ -65,7 +65,7 @@ Failing case. The gain bench over the fixed-seed mismatch run gives a worst gain
 
 Cause. The nominal error is mostly the gain DDA's finite loop gain. The stability bench gives a DC loop gain of 38.2 dB at tt and 38.7 dB at slow_cold (run B), so 1/T alone is 1.2 %, against the plan's share of 0.5 %. The 168u/14u common source has gm/gds of 63 to 75 (run P), which sets the second stage's gain into its 176 kOhm load. The NMOS mirror bottoms (xnd, xno) sit at a VDS of 0.08 to 0.12 V with gm/gds near 1, so the first stage rests on its cascodes alone. The spread of 0.42 % is the ratio of the two pairs' transconductances. By the kit's mismatch parameters (2.2 mV um for the PMOS and 3.9 mV um for the NMOS threshold) the 560 um² tails give about 0.26 % for the ratio of pair A's current to pair B's, and, by a rougher estimate, the seven-unit replica sinks (35 um² of bottom finger) about 0.3 % through the pairs' forward bias. These two shares are hand estimates and were not isolated by a run.
 
-Fix. Raise the gain DDA's DC loop gain at tt and slow_cold, and shrink the spread. Run W shows the lever and its limit. With xbn at 0.8u/28u, which raises the cascode gate, the loop gain at slow_cold rises from 38.7 to 47.0 dB (gain 9.934 against 9.862). With xbn at 1.6u/21u it rises from 38.2 to 50.0 dB at tt (gain 9.952). At fast_hot both changes cost loop gain (34.5 and 32.7 dB against 36.2 dB), because nd is only 0.35 V there. The cascode gate must therefore follow the load's VGS over temperature, so that the bottoms keep about 0.15 V at every corner. For the spread, the tail units and the ir1a and ir1b bottom fingers can grow in area at the same W/L. The gain row over mismatch then has to be rerun at every locked corner.
+Fix. Raise the gain DDA's DC loop gain at tt and slow_cold, and shrink the spread. Run W shows the lever and its limit. With xbn at 0.8u/28u, which raises the cascode gate, the loop gain at slow_cold rises from 38.7 to 47.0 dB (gain 9.934 against 9.862). With xbn at 1.6u/21u it rises from 38.2 to 50.0 dB at tt (gain 9.952). At fast_hot both changes cost loop gain (34.5 and 32.7 dB against 36.2 dB), because nd is only 0.35 V there. The cascode gate must therefore follow the load's VGS over temperature, so that the bottoms keep about 0.15 V at every corner. For the spread, the tail units and the ir1a and ir1b bottom fingers can grow in area at the same W/L. The gain row over mismatch then has to be rerun at every locked corner. The failure note (Failure: gain error of 1.95 % over mismatch) holds the same case.
 
 Run. C for the figures, B for the loop gain, P for the device points, W for the cascode gate.
 

@@ -37,10 +37,10 @@ xip1_bottom   ip1_mid  gate   vss      vss  sg13_lv_nmos  w=40u   l=10u  ng=80  
 xipc1_top     ipc1      gate  ipc1_mid  vss  sg13_lv_nmos  w=160u  l=2u   ng=20  ; no room for a cascode at 0.25 V
 xipc1_bottom  ipc1_mid  gate  vss       vss  sg13_lv_nmos  w=10u   l=10u  ng=20  ; 20 units, 1 uA
 
-xir1a_top     ir1a      gate  ir1a_mid  vss  sg13_lv_nmos  w=56u   l=2u   ng=7   ; 7 top fingers of 8/2
-xir1a_bottom  ir1a_mid  gate  vss       vss  sg13_lv_nmos  w=3.5u  l=10u  ng=7   ; 7 units, 0.35 uA
-xir1b_top     ir1b      gate  ir1b_mid  vss  sg13_lv_nmos  w=56u   l=2u   ng=7   ; 7 top fingers of 8/2
-xir1b_bottom  ir1b_mid  gate  vss       vss  sg13_lv_nmos  w=3.5u  l=10u  ng=7   ; 7 units, 0.35 uA
+xir1a_top     ir1a      gate  ir1a_mid  vss  sg13_lv_nmos  w=80u   l=2u   ng=10  ; 10 top fingers of 8/2
+xir1a_bottom  ir1a_mid  gate  vss       vss  sg13_lv_nmos  w=5u    l=10u  ng=10  ; 10 units, 0.5 uA
+xir1b_top     ir1b      gate  ir1b_mid  vss  sg13_lv_nmos  w=80u   l=2u   ng=10  ; 10 top fingers of 8/2
+xir1b_bottom  ir1b_mid  gate  vss       vss  sg13_lv_nmos  w=5u    l=10u  ng=10  ; 10 units, 0.5 uA
 
 * ----------------------------------------------------------------------------
 * DDA2 outputs
@@ -52,9 +52,9 @@ xip2_bottom   ip2_mid  gate   vss      vss  sg13_lv_nmos  w=30u   l=10u  ng=60  
 xipc2_top     ipc2      gate  ipc2_mid  vss  sg13_lv_nmos  w=160u  l=2u   ng=20  ; no room for a cascode at 0.25 V
 xipc2_bottom  ipc2_mid  gate  vss       vss  sg13_lv_nmos  w=10u   l=10u  ng=20  ; 20 units, 1 uA
 
-xir2a_top     ir2a      gate  ir2a_mid  vss  sg13_lv_nmos  w=48u   l=2u   ng=6   ; 6 top fingers of 8/2
-xir2a_bottom  ir2a_mid  gate  vss       vss  sg13_lv_nmos  w=3u    l=10u  ng=6   ; 6 units, 0.3 uA
-xir2b_top     ir2b      gate  ir2b_mid  vss  sg13_lv_nmos  w=48u   l=2u   ng=6   ; 6 top fingers of 8/2
-xir2b_bottom  ir2b_mid  gate  vss       vss  sg13_lv_nmos  w=3u    l=10u  ng=6   ; 6 units, 0.3 uA
+xir2a_top     ir2a      gate  ir2a_mid  vss  sg13_lv_nmos  w=64u   l=2u   ng=8   ; 8 top fingers of 8/2
+xir2a_bottom  ir2a_mid  gate  vss       vss  sg13_lv_nmos  w=4u    l=10u  ng=8   ; 8 units, 0.4 uA
+xir2b_top     ir2b      gate  ir2b_mid  vss  sg13_lv_nmos  w=64u   l=2u   ng=8   ; 8 top fingers of 8/2
+xir2b_bottom  ir2b_mid  gate  vss       vss  sg13_lv_nmos  w=4u    l=10u  ng=8   ; 8 units, 0.4 uA
 
 .ends bias

@@ -23,14 +23,15 @@ cwtap tap vss 0.2p
 cwsum sum vss 0.2p
 cwout out vss 0.3p
 
-* Gain DDA input wells to substrate, 30,900 um2 and 5,140 um of edge a net,
-* 3.46 pF at 0.6 V of reverse bias by the kit's n-well diode (ddnwpsub).
+* Gain DDA input wells to substrate, 4.72 pF a net at 0.6 V of reverse bias
+* by the kit's n-well diode (ddnwpsub). The drawn 2200u/10u device gave
+* 3.46 pF from 30,900 um2 and 5,140 um of edge, and the figure is scaled
+* with the width to the 3000u device until layout/dda.py draws it.
 * They are carried here because Magic's extraction of the kit leaves n-well
 * junctions out, and the drawn dda must hold no plain capacitor. The replica
 * wells on sa and sb (0.16 pF each) are inside dda and are not carried.
-* layout/dda.py prints these figures for new sizes.
-cwinn inn vss 3.46p
-cwinp inp vss 3.46p
-cwtap3 tap vss 3.46p
-cwref ref vss 3.46p
+cwinn inn vss 4.72p
+cwinp inp vss 4.72p
+cwtap3 tap vss 4.72p
+cwref ref vss 4.72p
 .ends channel

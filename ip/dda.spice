@@ -9,28 +9,30 @@
 * ============================================================================
 * PMOS reference, 4 units at 1 uA each
 * ============================================================================
-xref  rc   vbp  vdd  vdd sg13_lv_pmos w=32u l=2u ng=4         $ unit finger 8u/2u shared with tails and load
-xrefc vbp  vbpc rc   vdd sg13_lv_pmos w=32u l=1u ng=4
+xref  rc   vbp  vdd  vdd sg13_lv_pmos w=256u l=4u ng=4        $ unit finger 64u/4u, weak inversion for the load's swing
+xrefc vbp  vbpc rc   vdd sg13_lv_pmos w=256u l=2u ng=4
 xcasd vbpc vbpc vdd  vdd sg13_lv_pmos w=2u  l=6u  ng=1        $ cascode gate about 0.15 V under the tail gate
 
 * ============================================================================
 * Input stage
 * ============================================================================
-xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vbnc dda_input
-+ win=2200u   lin=10u   ngin=220     $ 22,000 um2 each, flicker sets the dynamic range
-+ wrep=100u   lrep=10u  ngrep=10     $ 0.35 uA, 4.5 times below the inputs' density
-+ wtail=280u  ltail=2u  ngtail=35    $ 35 uA a pair
-+ wcas=280u   lcas=1u   ngcas=35
-+ wload=224u  lload=40u ngload=14    $ 35 uA at the old density, so the cascode keeps its room
-+ wncas=224u  lncas=10u ngncas=14
-+ wunit=8u    wbn=3.2u  lbn=14u      $ diode sized so that the cascodes saturate at both corners
+xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vsink dda_input
++ win=3000u   lin=10u   ngin=300     $ 30,000 um2 each, flicker sets the dynamic range
++ wrep=100u   lrep=10u  ngrep=10     $ 0.5 uA, forward bias near 0.17 V at tt
++ wtail=3200u ltail=4u  ngtail=50    $ 50 uA a pair, thermal noise through gmb
++ wcas=3200u  lcas=2u   ngcas=50
++ wsink=84u   lsink=56u ngsink=21    $ 21 uA, leaves 4 uA a cascode against 1.8 uA of signal
++ wpc=40u     lpc=1u    ngpc=4
++ wfol=4u     lfol=14u
++ wmir=112u   lmir=15u  ngmir=8      $ 8 uA
++ wunit=64u   wsd=8u    ngsd=2
 
 * ============================================================================
 * Output stage
 * ============================================================================
 xout vdd vss o1 out vbp second_stage
-+ wcs=168u    lcs=14u   ngcs=15      $ near the load's density, short to keep its gate load off o1
-+ wsrc=720u   lsrc=2u   ngsrc=90     $ 90 uA, gm for loop gain into the 200 kOhm divider
-+ rzw=1u      rzl=20u                $ about 1/gm of xcs
-+ ccw=118u    ccl=118u               $ 21 pF, scaled with the tails' gmb
++ wcs=672u    lcs=14u   ngcs=60      $ weak inversion, saturated down to 0.2 V at 105 C
++ wsrc=5760u  lsrc=4u   ngsrc=90     $ 90 units, 90 uA into the 200 kOhm divider
++ rzw=1u      rzl=20u                $ above 1/gm of xcs, zero in the left half-plane
++ ccw=118u    ccl=118u               $ 21 pF, crossover near 80 kHz with 65 deg at fast_hot
 .ends dda

@@ -9,30 +9,32 @@
 * ============================================================================
 * PMOS reference, 3 units at 1 uA each
 * ============================================================================
-xref  rc   vbp  vdd  vdd sg13_lv_pmos w=48u l=4u ng=3         $ 16u/4u unit, four times the gain DDA's area for flicker
-xrefc vbp  vbpc rc   vdd sg13_lv_pmos w=48u l=2u ng=3
+xref  rc   vbp  vdd  vdd sg13_lv_pmos w=192u l=4u ng=3        $ 64u/4u unit, the gain DDA's, for OUT's swing
+xrefc vbp  vbpc rc   vdd sg13_lv_pmos w=192u l=2u ng=3
 xcasd vbpc vbpc vdd  vdd sg13_lv_pmos w=2u  l=6u  ng=1        $ cascode gate about 0.15 V under the tail gate
 
 * ============================================================================
 * Input stage
 * ============================================================================
-xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vbnc dda_input
+xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vsink dda_input
 + win=200u    lin=10u   ngin=20      $ 2,000 um2, small bulk capacitance on the summing node
-+ wrep=96u    lrep=80u  ngrep=8      $ 0.3 uA, large, its noise reaches the summing node through the wells
-+ wtail=240u  ltail=4u  ngtail=15    $ 15 uA a pair, 8u/4u units for less flicker
-+ wcas=240u   lcas=2u   ngcas=15
-+ wload=24u   lload=10u ngload=3     $ short, keeps the Miller node light
-+ wncas=24u   lncas=2.5u ngncas=3
-+ wunit=16u    wbn=1.6u  lbn=14u
++ wrep=96u    lrep=80u  ngrep=8      $ 0.4 uA, large, its noise reaches the summing node through the wells
++ wtail=1280u ltail=4u  ngtail=20    $ 20 uA a pair
++ wcas=1280u  lcas=2u   ngcas=20
++ wsink=32u   lsink=56u ngsink=8     $ 8 uA, leaves 2 uA a cascode
++ wpc=20u     lpc=1u    ngpc=2
++ wfol=4u     lfol=14u
++ wmir=48u    lmir=15u  ngmir=4      $ 4 uA
++ wunit=64u   wsd=8u    ngsd=2
 
 * ============================================================================
 * Output stage
 * ============================================================================
 xout vdd vss o1 out vbp second_stage
-+ wcs=48u     lcs=10u   ngcs=6       $ the load's density
-+ wsrc=480u   lsrc=4u   ngsrc=30     $ 30 uA into C2, the load and the MFB resistors
++ wcs=224u    lcs=14u   ngcs=20      $ the gain DDA's density, weak inversion for OUT's swing
++ wsrc=1920u  lsrc=4u   ngsrc=30     $ 30 uA into C2, the load and the MFB resistors
 + rzw=1u      rzl=20u
-+ ccw=70u     ccl=70u                $ 7.4 pF, 69 deg of margin at fast_hot
++ ccw=94u     ccl=94u                $ 13.3 pF, 68 deg at fast_hot_low
 
 * ============================================================================
 * Estimated loads
@@ -46,7 +48,7 @@ cw4  v4   vss 0.4p
 cwa  sa   vss 0.2p                                           $ estimated wire load
 cwb  sb   vss 0.2p
 cwd  nd   vss 0.2p
-cwn  vbnc vss 0.2p
+cwn  vsink vss 0.2p
 cwo  o1   vss 0.2p
 cwout out vss 0.2p
 .ends dda_filter

@@ -1,18 +1,25 @@
 * ----------------------------------------------------------------------------
 * dda_input.spice        Bulk-driven PMOS dual-pair DDA input stage
 * ----------------------------------------------------------------------------
-* Pair A takes v1 (drain to o1) and v2 (drain to nd), pair B takes v3 (drain
-* to nd) and v4 (drain to o1), so o1 rises with (v1 - v2) - (v3 - v4). Every
-* input device sits in its own n-well, which is the input.
+* Pair A takes v1 (toward o1) and v2 (toward nd), pair B takes v3 (toward nd)
+* and v4 (toward o1), so o1 falls with (v1 - v2) - (v3 - v4). Every input
+* device sits in its own n-well, which is the input.
+*
+* The stage is folded. NMOS sinks take most of each input device's current
+* at its drain, and a PMOS cascode passes the rest down to a plain NMOS mirror
+* at o1 and nd. The mirror can then sit at the second stage's gate voltage,
+* which is low enough for that stage to swing within 0.2 V of ground at 105 C.
 
-.subckt dda_input vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vbnc
+.subckt dda_input vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vsink
 + win=2200u   lin=10u   ngin=220
 + wrep=100u   lrep=10u  ngrep=10
 + wtail=100u  ltail=2u  ngtail=25
 + wcas=100u   lcas=1u   ngcas=25
-+ wload=160u  lload=40u ngload=10
-+ wncas=160u  lncas=10u ngncas=10
-+ wunit=4u    wbn=3.2u  lbn=14u
++ wsink=56u   lsink=56u ngsink=14
++ wpc=40u     lpc=1u    ngpc=4
++ wfol=4u     lfol=14u
++ wmir=56u    lmir=15u  ngmir=4
++ wunit=4u    wsd=8u    ngsd=2
 
 * ============================================================================
 * Tails, low-voltage cascode
@@ -31,22 +38,56 @@ xrb  irb irb sb sb sg13_lv_pmos w={wrep} l={lrep} ng={ngrep}
 * ============================================================================
 * Input pairs, bulk driven
 * ============================================================================
-xa1  o1 ira sa v1 sg13_lv_pmos w={win} l={lin} ng={ngin}         $ large area for flicker referred through gmb
-xa2  nd ira sa v2 sg13_lv_pmos w={win} l={lin} ng={ngin}
-xb3  nd irb sb v3 sg13_lv_pmos w={win} l={lin} ng={ngin}
-xb4  o1 irb sb v4 sg13_lv_pmos w={win} l={lin} ng={ngin}
+xa1  da1 ira sa v1 sg13_lv_pmos w={win} l={lin} ng={ngin}         $ large area for flicker referred through gmb
+xa2  da2 ira sa v2 sg13_lv_pmos w={win} l={lin} ng={ngin}
+xb3  db3 irb sb v3 sg13_lv_pmos w={win} l={lin} ng={ngin}
+xb4  db4 irb sb v4 sg13_lv_pmos w={win} l={lin} ng={ngin}
 
 * ============================================================================
-* Shared mirror load, low-voltage cascode
+* Folding sinks
 * ============================================================================
-xnd  ndb nd   vss vss sg13_lv_nmos w={wload} l={lload} ng={ngload}   $ large area for flicker, moderate inversion for headroom
-xno  o1b nd   vss vss sg13_lv_nmos w={wload} l={lload} ng={ngload}
-xndc nd  vbnc ndb vss sg13_lv_nmos w={wncas} l={lncas} ng={ngncas}   $ the kit's NMOS Early voltage is near 10 V at any L
-xnoc o1  vbnc o1b vss sg13_lv_nmos w={wncas} l={lncas} ng={ngncas}
+* Each sink is a count of one 4u/56u unit at 1 uA. Strong inversion keeps
+* their noise current low, and the drains sit near 0.45 V, far above the
+* sinks' saturation voltage.
+xsa1 da1 vsink vss vss sg13_lv_nmos w={wsink} l={lsink} ng={ngsink}
+xsa2 da2 vsink vss vss sg13_lv_nmos w={wsink} l={lsink} ng={ngsink}
+xsb3 db3 vsink vss vss sg13_lv_nmos w={wsink} l={lsink} ng={ngsink}
+xsb4 db4 vsink vss vss sg13_lv_nmos w={wsink} l={lsink} ng={ngsink}
 
-* cascode gate, one reference unit into a long diode
-xbp  bpc  vbp  vdd vdd sg13_lv_pmos w={wunit} l={ltail} ng=1
-xbpc vbnc vbpc bpc vdd sg13_lv_pmos w={wunit} l={lcas} ng=1
-xbn  vbnc vbnc vss vss sg13_lv_nmos w={wbn} l={lbn} ng=1           $ puts the cascode gate near the load's gate voltage
+* ============================================================================
+* Drain cascodes
+* ============================================================================
+* Wide and short, in weak inversion, so that each carries a quarter of the
+* mirror current with a small VSG. Each well is tied to its own source.
+xca1 o1 vpa da1 da1 sg13_lv_pmos w={wpc} l={lpc} ng={ngpc}
+xca2 nd vpa da2 da2 sg13_lv_pmos w={wpc} l={lpc} ng={ngpc}
+xcb3 nd vpb db3 db3 sg13_lv_pmos w={wpc} l={lpc} ng={ngpc}
+xcb4 o1 vpb db4 db4 sg13_lv_pmos w={wpc} l={lpc} ng={ngpc}
 
+* ============================================================================
+* Cascode gates, NMOS followers of the pair gates
+* ============================================================================
+* Each cascode gate follows its own pair's gate, so every drain stays a
+* fixed distance below that pair's source while pair B's source follows the
+* tap. The followers draw from vdd: a bias current taken from the pair
+* sources would change with pair B's common mode and bend the gain.
+xfa  vdd ira vpa vss sg13_lv_nmos w={wfol} l={lfol} ng=1            $ VGS near the second stage's, so the cascodes keep 0.14 V at -40 C
+xfb  vdd irb vpb vss sg13_lv_nmos w={wfol} l={lfol} ng=1
+xqa  vpa vsink vss vss sg13_lv_nmos w={wsd/2} l={lsink} ng=1        $ one sink unit, 1 uA
+xqb  vpb vsink vss vss sg13_lv_nmos w={wsd/2} l={lsink} ng=1
+
+* ============================================================================
+* Mirror
+* ============================================================================
+* Less dense than the second stage, so nd sits 30 mV under o1 and the output
+* side stays saturated at fast_hot_low.
+xnd  nd nd vss vss sg13_lv_nmos w={wmir} l={lmir} ng={ngmir}
+xno  o1 nd vss vss sg13_lv_nmos w={wmir} l={lmir} ng={ngmir}
+
+* ============================================================================
+* Sink reference, two reference units into one diode
+* ============================================================================
+xbp  bpc   vbp   vdd vdd sg13_lv_pmos w={2*wunit} l={ltail} ng=2
+xbpc vsink vbpc  bpc vdd sg13_lv_pmos w={2*wunit} l={lcas} ng=2
+xsd  vsink vsink vss vss sg13_lv_nmos w={wsd} l={lsink} ng={ngsd}    $ two sink units
 .ends dda_input

@@ -26,12 +26,13 @@ xin  vdd vss v1 v2 v3 v4 o1 vbp vbpc ira irb sa sb nd vsink dda_input
 + wfol=4u     lfol=14u
 + wmir=112u   lmir=15u  ngmir=8      $ 8 uA
 + wunit=64u   wsd=8u    ngsd=2
++ ratio=0.99                         $ output side 1 % narrower for its 45 mV of extra VDS
 
 * ============================================================================
 * Output stage
 * ============================================================================
 xout vdd vss o1 out vbp second_stage
-+ wcs=672u    lcs=14u   ngcs=60      $ weak inversion, saturated down to 0.2 V at 105 C
++ wcs=448u    lcs=14u   ngcs=40      $ weak inversion, saturated down to about 0.2 V at 105 C
 + wsrc=5760u  lsrc=4u   ngsrc=90     $ 90 units, 90 uA into the 200 kOhm divider
 + rzw=1u      rzl=20u                $ above 1/gm of xcs, zero in the left half-plane
 + ccw=118u    ccl=118u               $ 21 pF, crossover near 80 kHz with 65 deg at fast_hot

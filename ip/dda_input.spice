@@ -20,6 +20,7 @@
 + wfol=4u     lfol=14u
 + wmir=56u    lmir=15u  ngmir=4
 + wunit=4u    wsd=8u    ngsd=2
++ ratio=1
 
 * ============================================================================
 * Tails, low-voltage cascode
@@ -79,10 +80,11 @@ xqb  vpb vsink vss vss sg13_lv_nmos w={wsd/2} l={lsink} ng=1
 * ============================================================================
 * Mirror
 * ============================================================================
-* Less dense than the second stage, so nd sits 30 mV under o1 and the output
-* side stays saturated at fast_hot_low.
+* Less dense than the second stage, so nd sits 30 to 50 mV under o1 and the
+* output side stays saturated at fast_hot_low. The output side's extra drain
+* voltage raises its current, and ratio, slightly below one, takes that back.
 xnd  nd nd vss vss sg13_lv_nmos w={wmir} l={lmir} ng={ngmir}
-xno  o1 nd vss vss sg13_lv_nmos w={wmir} l={lmir} ng={ngmir}
+xno  o1 nd vss vss sg13_lv_nmos w={wmir*ratio} l={lmir} ng={ngmir}
 
 * ============================================================================
 * Sink reference, two reference units into one diode

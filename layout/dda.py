@@ -28,33 +28,33 @@ ROOT = Path(__file__).resolve().parent.parent
 
 DEVICES = {
     # name     kind    drain   gate    source  bulk       w     l    ng
-    "xref":  ("pmos", "rc",   "vbp",  "vdd",  "vdd",    16,    2,    4),
-    "xrefc": ("pmos", "vbp",  "vbpc", "rc",   "vdd",    16,    1,    4),
+    "xref":  ("pmos", "rc",   "vbp",  "vdd",  "vdd",    32,    2,    4),
+    "xrefc": ("pmos", "vbp",  "vbpc", "rc",   "vdd",    32,    1,    4),
     "xcasd": ("pmos", "vbpc", "vbpc", "vdd",  "vdd",     2,    6,    1),
-    "xta":   ("pmos", "ta",   "vbp",  "vdd",  "vdd",   100,    2,   25),
-    "xtb":   ("pmos", "tb",   "vbp",  "vdd",  "vdd",   100,    2,   25),
-    "xtac":  ("pmos", "sa",   "vbpc", "ta",   "vdd",   100,    1,   25),
-    "xtbc":  ("pmos", "sb",   "vbpc", "tb",   "vdd",   100,    1,   25),
-    "xbp":   ("pmos", "bpc",  "vbp",  "vdd",  "vdd",     4,    2,    1),
-    "xbpc":  ("pmos", "vbnc", "vbpc", "bpc",  "vdd",     4,    1,    1),
+    "xta":   ("pmos", "ta",   "vbp",  "vdd",  "vdd",   280,    2,   35),
+    "xtb":   ("pmos", "tb",   "vbp",  "vdd",  "vdd",   280,    2,   35),
+    "xtac":  ("pmos", "sa",   "vbpc", "ta",   "vdd",   280,    1,   35),
+    "xtbc":  ("pmos", "sb",   "vbpc", "tb",   "vdd",   280,    1,   35),
+    "xbp":   ("pmos", "bpc",  "vbp",  "vdd",  "vdd",     8,    2,    1),
+    "xbpc":  ("pmos", "vbnc", "vbpc", "bpc",  "vdd",     8,    1,    1),
     "xra":   ("pmos", "ira",  "ira",  "sa",   "sa",    100,   10,   10),
     "xrb":   ("pmos", "irb",  "irb",  "sb",   "sb",    100,   10,   10),
     "xa1":   ("pmos", "o1",   "ira",  "sa",   "v1",   2200,   10,  220),
     "xa2":   ("pmos", "nd",   "ira",  "sa",   "v2",   2200,   10,  220),
     "xb3":   ("pmos", "nd",   "irb",  "sb",   "v3",   2200,   10,  220),
     "xb4":   ("pmos", "o1",   "irb",  "sb",   "v4",   2200,   10,  220),
-    "xnd":   ("nmos", "ndb",  "nd",   "vss",  "vss",   160,   40,   10),
-    "xno":   ("nmos", "o1b",  "nd",   "vss",  "vss",   160,   40,   10),
-    "xndc":  ("nmos", "nd",   "vbnc", "ndb",  "vss",   160,   10,   10),
-    "xnoc":  ("nmos", "o1",   "vbnc", "o1b",  "vss",   160,   10,   10),
+    "xnd":   ("nmos", "ndb",  "nd",   "vss",  "vss",   224,   40,   14),
+    "xno":   ("nmos", "o1b",  "nd",   "vss",  "vss",   224,   40,   14),
+    "xndc":  ("nmos", "nd",   "vbnc", "ndb",  "vss",   224,   10,   14),
+    "xnoc":  ("nmos", "o1",   "vbnc", "o1b",  "vss",   224,   10,   14),
     "xbn":   ("nmos", "vbnc", "vbnc", "vss",  "vss",   3.2,   14,    1),
-    "xcs":   ("nmos", "out",  "o1",   "vss",  "vss",   576,   40,   72),
-    "xld":   ("pmos", "out",  "vbp",  "vdd",  "vdd",   360,    2,   90),
+    "xcs":   ("nmos", "out",  "o1",   "vss",  "vss",   168,   14,   15),
+    "xld":   ("pmos", "out",  "vbp",  "vdd",  "vdd",   720,    2,   90),
 }
 
 # nulling resistor (rppd) and Miller capacitor (cap_cmim, top plate first)
 RESISTOR  = {"name": "xrz", "ends": ("o1", "mz"), "w": 1,   "l": 20}
-CAPACITOR = {"name": "xcc", "ends": ("mz", "out"), "w": 100, "l": 100}
+CAPACITOR = {"name": "xcc", "ends": ("mz", "out"), "w": 118, "l": 118}
 
 PORTS = ["vdd", "vss", "v1", "v2", "v3", "v4", "out", "vbp", "vbpc", "ira", "irb"]
 
@@ -69,8 +69,8 @@ UNIT_FINGERS = {
     "xa1": 11, "xa2": 11, "xb3": 11, "xb4": 11,
     "xra": 10, "xrb": 10,
     "xta": 5,  "xtb": 5,  "xtac": 5, "xtbc": 5,
-    "xnd": 1,  "xno": 1,  "xndc": 5, "xnoc": 5,
-    "xcs": 9,
+    "xnd": 1,  "xno": 1,  "xndc": 7, "xnoc": 7,
+    "xcs": 15,
 }
 
 INPUT_PAIRS    = (("xa1", "xa2"), ("xb3", "xb4"))
@@ -245,8 +245,11 @@ def groups():
     cascodes = interleave(units_of("xndc"), units_of("xnoc")) + units_of("xbn")
     nmos += [Row(with_dummies(cascodes))]
 
-    mirrors = units_of("xref") + interleave(units_of("xta"), units_of("xtb")) + units_of("xbp") + units_of("xld")
-    cascoded = units_of("xrefc") + interleave(units_of("xtac"), units_of("xtbc")) + units_of("xbpc") + units_of("xcasd")
+    # The output source sits in the cascode row, which is otherwise the
+    # shorter one, to keep the group beside the capacitor narrow.
+    mirrors = units_of("xref") + interleave(units_of("xta"), units_of("xtb")) + units_of("xbp")
+    cascoded = (units_of("xrefc") + interleave(units_of("xtac"), units_of("xtbc")) + units_of("xbpc")
+                + units_of("xcasd") + units_of("xld"))
     pmos = [Row(with_dummies(mirrors)), Row(with_dummies(cascoded))]
 
     replicas = Row(with_dummies(units_of("xra") + units_of("xrb"), INPUT_DUMMY), own_wells=True)

@@ -28,10 +28,10 @@ cwvo1 vo1 0 0.3p
 cwtap tap 0 0.2p
 
 * the input wells to substrate, as channel.spice holds them
-cwinn  inn 0 3.1p
-cwinp  inp 0 3.1p
-cwtap3 tap 0 3.1p
-cwref  ref 0 3.1p
+cwinn  inn 0 3.46p
+cwinp  inp 0 3.46p
+cwtap3 tap 0 3.46p
+cwref  ref 0 3.46p
 
 * filter DDA's tail and sink currents, each to its own diode load
 vip2  ip2  0 0.4

@@ -141,12 +141,55 @@ def wide_space(layout, top, rule):
 
 
 # ============================================================================
+# Ports against the simulated netlist
+# ============================================================================
+
+def subckt_ports(path, cell):
+    """Ports of one subcircuit in a SPICE netlist, in lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such netlist")
+    statements = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    for statement in statements:
+        words = statement.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise RuleError(f"{path}: has no subcircuit {cell}")
+
+
+def labels(layout, top):
+    """Texts drawn in the top cell itself, in lower case."""
+    found = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            found.add(shape.text_string.lower())
+    return found
+
+
+def match_ports(layout, top, netlist):
+    """Refuse a layout whose port labels differ from the netlist's ports."""
+    ports = set(subckt_ports(netlist, top.name))
+    drawn = labels(layout, top)
+    unlabelled, foreign = sorted(ports - drawn), sorted(drawn - ports)
+    if unlabelled or foreign:
+        raise RuleError(f"cell {top.name} is not the circuit of {netlist}: ports not labelled "
+                        f"{' '.join(unlabelled) or 'none'}, labels that are no port {' '.join(foreign) or 'none'}")
+
+
+# ============================================================================
 # Report
 # ============================================================================
 
-def check(path, cell=None):
+def check(path, cell=None, netlist=None):
     """{figure name: violation count} for one layout."""
     layout, top = read_top(path, cell)
+    if netlist is not None:
+        match_ports(layout, top, netlist)
     if region(layout, top, ACTIV).is_empty():
         raise RuleError(f"{path}: cell {top.name} has no Activ, so LU.b has nothing to judge")
     counts = {"lu_b": latchup_b(layout, top).count()}
@@ -160,9 +203,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Count LU.b and wide-line spacing violations in a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--netlist", help="SPICE netlist whose subcircuit of the cell must have the layout's port labels")
     args = parser.parse_args(argv)
     try:
-        counts = check(args.gds, args.cell)
+        counts = check(args.gds, args.cell, args.netlist)
     except RuleError as error:
         print(f"rules: error: {error}", file=sys.stderr)
         return 2

@@ -13,6 +13,7 @@ from eladda.rules import RuleError, check, main
 ACTIV  = (1, 0)
 CONT   = (6, 0)
 METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL5 = (67, 0)
@@ -26,8 +27,8 @@ NWELL  = (31, 0)
 # Layout writing
 # ----------------------------------------------------------------------------
 
-def write(path, shapes):
-    """shapes: {(layer, datatype): [(left, bottom, right, top) in um]}."""
+def write(path, shapes, texts=()):
+    """shapes: {(layer, datatype): [(left, bottom, right, top) in um]}, texts on Metal1's text layer."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("case")
@@ -35,6 +36,8 @@ def write(path, shapes):
         index = layout.layer(*layer)
         for box in boxes:
             cell.shapes(index).insert(db.DBox(*box))
+    for number, text in enumerate(texts):
+        cell.shapes(layout.layer(*METAL1_TEXT)).insert(db.DText(text, db.DTrans(db.DVector(number, 0))))
     layout.write(str(path))
     return path
 
@@ -180,6 +183,57 @@ def test_clean_layout(tmp_path):
     found = counts(tmp_path, tie(), n_plus, wide, upper)
     assert set(found.values()) == {0}
     assert {"lu_b", "wide_space"} <= set(found)
+
+
+# ----------------------------------------------------------------------------
+# Ports against the netlist
+# ----------------------------------------------------------------------------
+
+NETLIST = """* extracted
+.subckt other a b
+.ends other
+.subckt case vdd vss
++ in out w=1
+X0 out in vss vss sg13_lv_nmos w=1u l=1u
+.ends case
+"""
+
+
+def labelled(tmp_path, texts):
+    return write(tmp_path / "case.gds", merged(tie(), {ACTIV: [(1.5, 0.2, 5, 0.8)]}), texts)
+
+
+def test_labels_that_match_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    found = check(labelled(tmp_path, ["VDD", "vss", "in", "out"]), netlist=netlist)
+    assert found["lu_b"] == 0
+
+
+@pytest.mark.parametrize("texts, named", [
+    (["vdd", "vss", "in"], "ports not labelled out"),
+    (["vdd", "vss", "in", "out", "spare"], "labels that are no port spare"),
+])
+def test_labels_that_differ_from_the_netlist(tmp_path, texts, named):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    with pytest.raises(RuleError, match=named):
+        check(labelled(tmp_path, texts), netlist=netlist)
+
+
+def test_netlist_without_the_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace("case", "another"))
+    with pytest.raises(RuleError, match="no subcircuit case"):
+        check(labelled(tmp_path, ["vdd", "vss", "in", "out"]), netlist=netlist)
+
+
+def test_missing_netlist(tmp_path, capsys):
+    path = labelled(tmp_path, ["vdd", "vss", "in", "out"])
+    with pytest.raises(RuleError, match="no such netlist"):
+        check(path, netlist=tmp_path / "absent.spice")
+    assert main([str(path), "--netlist", str(tmp_path / "absent.spice")]) == 2
+    assert "no such netlist" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------

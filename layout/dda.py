@@ -4,15 +4,24 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
 os.environ.setdefault("KLAYOUT_PATH", str(KIT))
 sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes a preprocessed module under a fixed name in
+# the temporary folder and deletes it after import. Each build gets a folder of
+# its own, because two builds at once (the planted faults) break each other.
+tempfile.tempdir = tempfile.mkdtemp(prefix="dda_pycells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db      # noqa: E402
 import sg13g2_pycell_lib     # noqa: E402,F401  registers SG13_dev

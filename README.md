@@ -41,7 +41,7 @@ Every bench that starts from an operating point first checks that the channel wo
 
 The start-up figures in the table came from a deck whose settling test was broken (doc/notes/failure_startup_settling.md). The corrected bench gives 132.8 us at tt and 252.9 us at slow_cold, and 1127 and 1244 us with the bias current 1 ms late (`signoff sim signoff/eladda.toml startup --corner CORNER`).
 
-The drawn gain DDA (layout/dda.py, pictured in doc/dda_layout.png) is 537.9 by 660.1 um, an area_um2 of 355,100 in `signoff run signoff/dda.toml --only drawn`.
+The drawn gain DDA (layout/dda.py, pictured in doc/dda_layout.png) is 537.9 by 612.5 um, an area_um2 of 329,492 in `signoff run signoff/dda.toml`.
 
 ## 2 Use
 

@@ -62,7 +62,9 @@ The project needs the machine's own tools: ngspice with the IHP SG13G2 kit under
 |---|---|
 | ip/ | hand-written SPICE, one block a file: bias, dda_input, second_stage, dda, dda_filter, gain_network, mfb_network, channel |
 | benches/ | plain ngspice decks, one a row, the bench bridge (sensor.spice), the THD post script and the stability script |
-| eladda/ | the raw-file reader and the spectrum code used by the post script |
+| eladda/ | the raw-file reader and the spectrum code used by the post script, and the rule check of drawn layouts |
+| layout/ | the gain DDA's layout script, which draws with the kit's PCells |
+| scripts/ | set-up, the crossings runner and the layout picture |
 | signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review table and the design notes |

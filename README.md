@@ -41,7 +41,7 @@ Every bench that starts from an operating point first checks that the channel wo
 
 The start-up figures in the table came from a deck whose settling test was broken (doc/notes/failure_startup_settling.md). The corrected bench gives 132.8 us at tt and 252.9 us at slow_cold, and 1127 and 1244 us with the bias current 1 ms late (`signoff sim signoff/eladda.toml startup --corner CORNER`).
 
-The drawn gain DDA (layout/dda.py, pictured in doc/dda_layout.png) is 537.9 by 660.1 um, an area_um2 of 355,100 in `signoff run signoff/dda.toml --only drawn`.
+The drawn gain DDA (layout/dda.py, pictured in doc/dda_layout.png) is 537.9 by 612.5 um, an area_um2 of 329,492 in `signoff run signoff/dda.toml`.
 
 ## 2 Use
 
@@ -62,7 +62,9 @@ The project needs the machine's own tools: ngspice with the IHP SG13G2 kit under
 |---|---|
 | ip/ | hand-written SPICE, one block a file: bias, dda_input, second_stage, dda, dda_filter, gain_network, mfb_network, channel |
 | benches/ | plain ngspice decks, one a row, the bench bridge (sensor.spice), the THD post script and the stability script |
-| eladda/ | the raw-file reader and the spectrum code used by the post script |
+| eladda/ | the raw-file reader and the spectrum code used by the post script, and the rule check of drawn layouts |
+| layout/ | the gain DDA's layout script, which draws with the kit's PCells |
+| scripts/ | set-up, the crossings runner and the layout picture |
 | signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review table and the design notes |

@@ -43,12 +43,12 @@ let sink[7] = -i(vir2b)
 let nominal = vector(8)
 let nominal[0] = 4e-6
 let nominal[1] = 1e-6
-let nominal[2] = 0.25e-6
-let nominal[3] = 0.25e-6
+let nominal[2] = 0.5e-6
+let nominal[3] = 0.5e-6
 let nominal[4] = 3e-6
 let nominal[5] = 1e-6
-let nominal[6] = 0.15e-6
-let nominal[7] = 0.15e-6
+let nominal[6] = 0.4e-6
+let nominal[7] = 0.4e-6
 let ua = sink*1e6
 let ip1_lo_ua = ua[0]
 echo "ip1_lo_ua = $&ip1_lo_ua"
@@ -76,11 +76,11 @@ set error_lo = "$&error_lo"
 set residual_lo = "$&residual"
 
 * high end
-alter vip1  dc=0.9
+alter vip1  dc=1.0
 alter vipc1 dc=0.8
 alter vir1a dc=0.6
 alter vir1b dc=0.6
-alter vip2  dc=0.9
+alter vip2  dc=1.0
 alter vipc2 dc=0.8
 alter vir2a dc=0.6
 alter vir2b dc=0.6
@@ -97,12 +97,12 @@ let sink[7] = -i(vir2b)
 let nominal = vector(8)
 let nominal[0] = 4e-6
 let nominal[1] = 1e-6
-let nominal[2] = 0.25e-6
-let nominal[3] = 0.25e-6
+let nominal[2] = 0.5e-6
+let nominal[3] = 0.5e-6
 let nominal[4] = 3e-6
 let nominal[5] = 1e-6
-let nominal[6] = 0.15e-6
-let nominal[7] = 0.15e-6
+let nominal[6] = 0.4e-6
+let nominal[7] = 0.4e-6
 let ua = sink*1e6
 let ip1_hi_ua = ua[0]
 echo "ip1_hi_ua = $&ip1_hi_ua"

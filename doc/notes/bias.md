@@ -4,7 +4,7 @@
 
 The bias block turns the 1 uA that enters ibias into eight NMOS sink currents for DDA1 and DDA2. The input current is sunk by a diode-connected reference of 20 units, and every output is a whole number of the same unit, so each ratio is set by a count and not by a geometry.
 
-A unit carries 50 nA, because 50 nA is the largest current that divides every output (0.15 uA and 0.25 uA included). It is a stack of two fingers on one gate: a bottom finger of W/L = 0.5/10 um and a top finger of 8/2 um. The wide top finger holds the bottom finger at 0.11 to 0.14 V and takes up the drain swing. This is needed because a single long device in this kit has a poor output resistance in weak inversion. A single 0.5/10 finger loses 8 % of its current between 0.25 V and 0.12 V at fast_hot, which alone would break the 5 % window of the gate-node sinks. The stack needs no bias of its own and adds no headroom beyond its bottom finger's 0.11 to 0.14 V.
+A unit carries 50 nA, which divides every output. It is a stack of two fingers on one gate: a bottom finger of W/L = 0.5/10 um and a top finger of 8/2 um. The wide top finger holds the bottom finger at 0.11 to 0.14 V and takes up the drain swing. This is needed because a single long device in this kit has a poor output resistance in weak inversion. A single 0.5/10 finger loses 8 % of its current between 0.25 V and 0.12 V at fast_hot, which alone would break the 5 % window of the gate-node sinks. The stack needs no bias of its own and adds no headroom beyond its bottom finger's 0.11 to 0.14 V.
 
 The outputs with headroom (ip1, ip2) get a cascode above the stack. Its gate is the ibias pin, which sits 0.12 V (123 kOhm at tt, four equal rppd segments carrying the full input current) above the mirror gate. The stacks under the cascodes then sit at 0.18 to 0.20 V, and the cascodes are saturated by 0.45 V at every corner. The ipc outputs cannot take a cascode at 0.25 V and the ir outputs cannot at 0.12 V, so they are plain stacks.
 
@@ -19,34 +19,36 @@ The outputs, their unit counts and their compliance ranges are listed below.
 | Pin | Current | Units | Compliance | Structure |
 |---|---|---|---|---|
 | ibias | 1 uA in | 20 | sits at 0.28 V (ff) to 0.47 V (ss) | reference and shift resistor |
-| ip1 | 4 uA | 80 | 0.45 to 0.9 V | cascoded stack |
+| ip1 | 4 uA | 80 | 0.45 to 1.0 V | cascoded stack |
 | ipc1 | 1 uA | 20 | 0.25 to 0.8 V | plain stack |
-| ir1a, ir1b | 0.25 uA | 5 | 0.12 to 0.6 V | plain stack |
-| ip2 | 3 uA | 60 | 0.45 to 0.9 V | cascoded stack |
+| ir1a, ir1b | 0.5 uA | 10 | 0.12 to 0.6 V | plain stack |
+| ip2 | 3 uA | 60 | 0.45 to 1.0 V | cascoded stack |
 | ipc2 | 1 uA | 20 | 0.25 to 0.8 V | plain stack |
-| ir2a, ir2b | 0.15 uA | 3 | 0.12 to 0.6 V | plain stack |
+| ir2a, ir2b | 0.4 uA | 8 | 0.12 to 0.6 V | plain stack |
 
-The block holds 216 units. The gate and resistor area is about 5200 um² (1080 um² of bottom fingers, 3460 um² of top fingers, 560 um² of cascodes and 120 um² of rppd).
+The block holds 236 units. The gate and resistor area is about 5640 um² (1180 um² of bottom fingers, 3780 um² of top fingers, 560 um² of cascodes and 120 um² of rppd).
 
-## 3 Results at the three corners
+## 3 Results at the five corners
 
-The block testbench (benches/bias.sp) holds every output with a voltage source at the low end of its range, takes an operating point, moves every source to the high end and takes a second one. The 1 uA enters through an ideal source with 100 MOhm in parallel, which adds 7 to 10 nA. The current balance of all pins is checked at both points (op_ok is 1 when it closes within 1 pA). At slow_cold both operating points converge through gmin stepping after a singular-matrix warning from the rppd segments, and the balance still closes.
+The block testbench (benches/bias.sp) holds every output with a voltage source at the low end of its range, takes an operating point, moves every source to the high end and takes a second one. The 1 uA enters through an ideal source with 100 MOhm in parallel, which adds 7 to 10 nA. The current balance of all pins is checked at both points (op_ok is 1 when it closes within 1 pA). The high end of ip1 and ip2 is 1.0 V, because the gain DDA's reference holds ip1 at 0.95 V at fast_hot.
 
-The figures printed by the testbench are given below in uA (low end / high end of the compliance range).
+The figures printed by `signoff sim signoff/eladda.toml bias --corner CORNER --schematic` are given below in uA (low end / high end of the compliance range).
 
-| Output | Nominal | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 105 C |
-|---|---|---|---|---|
-| ip1 | 4 | 4.020 / 4.024 | 4.013 / 4.014 | 4.102 / 4.113 |
-| ipc1 | 1 | 1.008 / 1.015 | 1.005 / 1.011 | 1.031 / 1.041 |
-| ir1a, ir1b | 0.25 | 0.2439 / 0.2533 | 0.2482 / 0.2523 | 0.2397 / 0.2596 |
-| ip2 | 3 | 3.015 / 3.018 | 3.010 / 3.011 | 3.077 / 3.085 |
-| ipc2 | 1 | 1.008 / 1.015 | 1.005 / 1.011 | 1.031 / 1.041 |
-| ir2a, ir2b | 0.15 | 0.1464 / 0.1520 | 0.1489 / 0.1514 | 0.1438 / 0.1558 |
-| idd_bias_ua | at most 10 | 1.008 | 1.006 | 1.010 |
-| bias_error_pct | at most 5 | 2.43 | 1.10 | 4.14 |
-| op_ok | 1 | 1 | 1 | 1 |
+| Output | Nominal | tt | slow_cold | fast_hot | slow_hot | fast_hot_low |
+|---|---|---|---|---|---|---|
+| ip1 | 4 | 4.020 / 4.024 | 4.013 / 4.014 | 4.102 / 4.115 | 4.019 / 4.026 | 4.092 / 4.105 |
+| ipc1 | 1 | 1.008 / 1.015 | 1.005 / 1.011 | 1.031 / 1.041 | 1.007 / 1.016 | 1.029 / 1.038 |
+| ir1a, ir1b | 0.5 | 0.4879 / 0.5065 | 0.4964 / 0.5046 | 0.4793 / 0.5193 | 0.4669 / 0.5068 | 0.4782 / 0.5181 |
+| ip2 | 3 | 3.015 / 3.018 | 3.010 / 3.011 | 3.076 / 3.086 | 3.015 / 3.019 | 3.069 / 3.079 |
+| ipc2 | 1 | 1.008 / 1.015 | 1.005 / 1.011 | 1.031 / 1.041 | 1.007 / 1.016 | 1.029 / 1.038 |
+| ir2a, ir2b | 0.4 | 0.3903 / 0.4052 | 0.3972 / 0.4037 | 0.3834 / 0.4154 | 0.3735 / 0.4054 | 0.3826 / 0.4145 |
+| idd_bias_ua | at most 10 | 1.008 | 1.006 | 1.011 | 1.007 | 1.008 |
+| bias_error_pct | at most 5 | 2.43 | 1.10 | 4.14 | 6.62 | 4.36 |
+| op_ok | 1 | 1 | 1 | 1 | 1 | 1 |
 
-idd_bias_ua is the current out of the vss pin less the eight output currents, that is the input branch. bias_error_pct is the largest deviation of any output from its nominal value at either end of its range. Every output stays within 5 % at the three corners. The margin is smallest at fast_hot, where the ir sinks span -4.1 % to +3.8 % and the reference itself, whose stack sits at only 0.16 V, lifts all outputs by about 3 %.
+idd_bias_ua is the current out of the vss pin less the eight output currents, that is the input branch. bias_error_pct is the largest deviation of any output from its nominal value at either end of its range. The 5 % window is missed at slow_hot only, by the ir sinks at their 0.12 V low end (-6.6 %). The window is the block's own target and no row of the specification reads it.
+
+In the channel the ir outputs sit well above 0.12 V. An operating point of the gain bench's channel (ngspice on the deck of `signoff sim signoff/eladda.toml gain --corner CORNER --schematic --samples 0`, with .op in place of its analysis) put the lowest ir node at 0.219 V (slow_cold), 0.302 V (tt), 0.310 V (slow_hot), 0.405 V (fast_hot) and 0.405 V (fast_hot_low).
 
 ## 4 Other combinations
 
@@ -62,7 +64,7 @@ The same testbench was run once at combinations of process, supply and temperatu
 | sf, 1.08 V, 105 C | ir1a at 0.12 V | -6.35 % |
 | fs, 1.08 V, 105 C | ir2a at 0.12 V | -5.37 % |
 
-The ir sinks miss the 5 % window at 0.12 V when hot on typical or slow NMOS. At 105 C, 0.12 V is less than four thermal voltages, and the top finger of the stack runs out of saturation margin there. Wider bottom fingers move the miss from slow_hot to fast_hot (0.7 um gave -5.5 % at ss, 105 C and +4.8 % at fast_hot), so the 0.5 um finger was kept for the sign-off corners. The case is open until the DDA's own gate-node levels when hot are known, since the gate nodes are expected to sit lowest at slow_cold.
+The ir sinks miss the 5 % window at 0.12 V when hot on typical or slow NMOS. At 105 C, 0.12 V is less than four thermal voltages, and the top finger of the stack runs out of saturation margin there. Wider bottom fingers move the miss from slow_hot to fast_hot (0.7 um gave -5.5 % at ss, 105 C and +4.8 % at fast_hot), so the 0.5 um finger was kept for the sign-off corners. In the channel the ir nodes sit at 0.31 V or more at 105 C (section 3), where the stack is far from the low end.
 
 ## 5 Commands
 
@@ -93,4 +95,4 @@ done
 grep ' = ' run_bias_*.log
 ```
 
-The runs of section 4 used the same commands with headers changed as stated there. The same three corners were run again with `signoff sim signoff/eladda.toml bias --corner CORNER`, which gave the same idd_bias_ua, bias_error_pct and op_ok. No mismatch samples were taken, and the bias bench has no row, so `signoff run` does not run it.
+The runs of section 4 used the same commands with headers changed as stated there. The figures of section 3 came from `signoff sim signoff/eladda.toml bias --corner CORNER --schematic` on the sign-off command's own headers. No mismatch samples were taken, and the bias bench has no row, so `signoff run` does not run it.

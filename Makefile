@@ -51,7 +51,7 @@ bench:
 
 # every row bench once at each crossing of benches/crossings.toml, outside CI
 crossings: setup
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py --workers 3
 
 clean:
 	rm -rf build

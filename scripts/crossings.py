@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +29,8 @@ def crossing_corners():
 
 def run_bench(bench, corner, cores):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "-j", str(cores)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder = ["--out", f"build/crossings/{corner}"]
+    done = subprocess.run(command + folder, cwd=ROOT, capture_output=True, text=True)
     rows = {}
     for line in done.stdout.splitlines():
         match = ROW_LINE.match(line)
@@ -87,7 +89,7 @@ def write_note(path, corners, results, commands):
     for name in results:
         for row, (status, text) in sorted(results[name].items()):
             lines.append(f"| {name} | {row} | {short(status)} | {text} |")
-    lines += ["", "## 4. Commands", "", "Each bench was run as below, for every crossing.", "", "```"]
+    lines += ["", "## 4. Commands", "", "Each bench was run as below, for every crossing, with the run folder build/crossings/CROSSING.", "", "```"]
     lines += commands
     lines += ["```", ""]
     path.write_text("\n".join(lines))
@@ -96,13 +98,16 @@ def write_note(path, corners, results, commands):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--note", default="doc/notes/crossings.md")
     args = parser.parse_args()
 
     corners = crossing_corners()
-    results, commands = {}, []
-    for corner in corners:
-        results[corner["name"]] = {}
+    results = {corner["name"]: {} for corner in corners}
+    commands = []
+
+    # one crossing per worker, each in a run folder of its own
+    def crossing(corner):
         for bench in BENCHES:
             command, rows = run_bench(bench, corner["name"], args.cores)
             results[corner["name"]].update(rows)
@@ -110,6 +115,9 @@ def main():
                 commands.append(command.replace(corner["name"], "CROSSING"))
             print(f"crossings: {corner['name']} {bench}: "
                   + ", ".join(f"{row} {short(status)}" for row, (status, _) in rows.items()), flush=True)
+
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        list(pool.map(crossing, corners))
     write_note(ROOT / args.note, corners, results, commands)
     failed = sum(not status.startswith(("met", "measured", "printed")) for rows in results.values()
                  for status, _ in rows.values())

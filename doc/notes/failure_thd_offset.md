@@ -19,3 +19,18 @@ The table below lists the three attempts, each measured with `signoff sim signof
 | 3 | Attempt 2 with a denser common source and a 1 % narrower mirror output | -49.65 dBc at fast_hot_low, -52.24 dBc at slow_hot | -67.9 dBc at fast_hot_low, -66.8 dBc at slow_hot |
 
 Attempt 3 is the design. The row stays missed with its best figure of -49.65 dBc at fast_hot_low and is listed in signoff/pending and as out of reach in signoff/eladda.toml.
+
+## 4 Offset over which THD holds
+
+The thd bench with smaller added offsets shows where the row is crossed at the two corners on 1.08 V and 105 C (`signoff sim signoff/eladda.toml thd --corner slow_hot,fast_hot_low --schematic --at vos=-0.003,0.003 -j 2`, and the same with `--at vos=-0.005,-0.006,-0.007`). The table below gives THD at 0.6 Vpp.
+
+| Added vos, mV | slow_hot, dBc | fast_hot_low, dBc |
+|---|---|---|
+| -7 | -57.25 | -55.19 |
+| -6 | -59.55 | -57.92 |
+| -5 | -61.61 | -60.50 |
+| -3 | -64.92 | -64.89 |
+| +3 | -70.90 | -72.56 |
+| +9 | -66.84 | -67.95 |
+
+THD meets -60 dBc from -5 mV to +9 mV of added offset at both corners, so it holds over the 3 mV offset budget. The datasheet must state that range.

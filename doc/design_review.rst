@@ -129,10 +129,50 @@ as a row of the project's own configuration.
 ====================================
 
 The landed first cut was read again as netlists, operating points and
-waveforms, with the planted faults applied. The rows below are the findings
-that the benches close. Their figures come from ``signoff sim
-signoff/eladda.toml BENCH --corner CORNER`` on the schematic, one bench at
-one corner.
+waveforms, with the planted faults applied, and run over the
+specification's whole range. The rows below give each finding with the
+state of the folded design, which replaced the first cut's gain DDA input
+stage. Unless a row says otherwise, the figures are on the schematic and
+come from the runs in the table below, made from the project's root with
+``--out`` set to a scratch folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 70 22
+
+   * - Run
+     - Command or deck
+     - Corners
+   * - L1
+     - ``signoff sim signoff/eladda.toml gain thd noise cmrr offset
+       stability supply junction overrange response startup leakage
+       --corner tt,slow_cold,fast_hot,slow_hot,fast_hot_low --schematic
+       -j 2``
+     - five locked, 20 samples for the mismatch rows
+   * - L2
+     - ``signoff sim signoff/dda.toml dda_gain --corner
+       tt,slow_cold,fast_hot,slow_hot,fast_hot_low --schematic -j 2``
+     - five locked
+   * - L3
+     - ``make crossings``, whose results and commands are in the note
+       Crossings of the specification's ranges
+     - twelve crossings
+   * - L4
+     - the gain bench's deck of run L1 with ``op`` at a balanced bridge and
+       at 30 mV of bridge drive of either sign (OUT near REF and 0.3 V
+       from it), printing vds, vdss, gm and gds of the gain DDA's devices
+     - slow_hot, fast_hot_low
+   * - L5
+     - the stability deck of run L1 with the 5 pF load on OUT replaced by
+       20 pF and by 50 pF
+     - fast_hot, fast_hot_low, slow_cold
+   * - L6
+     - ``signoff sim signoff/eladda.toml thd --corner slow_hot,fast_hot_low
+       --schematic --at vos=-0.003,0.003 -j 2``, and the same with
+       ``--at vos=-0.005,-0.006,-0.007``
+     - slow_hot, fast_hot_low
+
+The findings and their state are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +183,53 @@ one corner.
      - Severity
      - Fix
      - Covered by, and state
+   * - D1
+     - THD misses at 105 C on 1.08 V on every process (-57.5 dBc on ff,
+       -58.7 dBc on ss and tt), and -34.6 dBc with +9 mV of input offset.
+       DDA1's loop gain at 1 kHz was about 32 dB and its second stage left
+       saturation near 0.27 V.
+     - serious
+     - Both DDA input stages folded onto a weak-inversion second stage,
+       gain DDA tails of 50 uA, PMOS drain cascodes, and a dense common
+       source (the failure notes on THD).
+     - thd at the five locked corners. Met, -77.13 dBc at tt, -70.80 at
+       slow_cold, -73.68 at fast_hot, -68.39 at slow_hot and -69.46 at
+       fast_hot_low (L1), and at most -68.66 dBc over the crossings (L3).
+       thd_offset is out of reach after three attempts, -49.65 dBc at
+       fast_hot_low for -9 mV (pending, see E4).
+   * - D2
+     - Dynamic range misses at 105 C on slow silicon or slow passives
+       (63.43 dB at ss, 1.08 V, 105 C, 63.64 dB at ff, 1.32 V, 105 C with
+       wcs passives).
+     - serious
+     - Larger input devices (3000u/10u) and 50 uA tails, which raise the
+       bulk transconductance against the bias-line and load noise.
+     - dynamic_range at the five locked corners. Met, 66.16 dB at tt,
+       67.00 at slow_cold, 65.95 at fast_hot, 65.08 at slow_hot and 65.95
+       at fast_hot_low (L1). The two crossings that missed give 65.80 dB
+       (ss_hot_bcs) and 65.17 dB (ff_hot_wcs), and the least over the
+       crossings is 65.08 dB at ss_hot_high (L3).
+   * - D3
+     - Gain error over mismatch was run at tt only, worst 1.81 % at tt and
+       1.90 % at ff, 1.08 V, 105 C.
+     - serious
+     - Higher DC loop gain from the folded stage and larger tails.
+     - gain_error_mismatch (at most 1.5 %) with 20 samples at every locked
+       corner. Met, worst sample 0.88 % at tt, 1.26 % at slow_cold, 0.79 %
+       at fast_hot, 0.81 % at slow_hot and 0.99 % at fast_hot_low (L1),
+       and at most 1.30 % over the crossings (ss_cold_bcs, L3).
+   * - D4
+     - CMRR over mismatch was run at tt only, worst 63.2 dB at ss, 1.08 V,
+       105 C.
+     - serious
+     - Row of the project's own, cmrr_mismatch (at least 66 dB), at every
+       locked corner, and a 1 % narrower mirror output so that o1 sits at
+       nd at ff.
+     - cmrr_mismatch with 20 samples. Met, worst sample 78.68 dB at tt,
+       76.83 at slow_cold, 67.69 at fast_hot, 74.59 at slow_hot and 67.83
+       at fast_hot_low (L1), and at least 67.72 dB over the crossings
+       (ff_hot_wcs, L3). The spread at fast_hot is 1.6 dB, so the margin
+       there is systematic.
    * - D5
      - With the filter DDA's inputs swapped the output latches 566 mV below
        REF at tt, and the stability, cmrr, noise and offset benches still
@@ -154,30 +241,166 @@ one corner.
        8 to 12. Stability probes ip/channel.spice itself, and CMRR is taken
        against the differential gain of the same deck.
      - filter_inputs_swapped against startup_target, phase_margin_dda2,
-       cmrr and dynamic_range. At tt each of those benches voids with OUT
-       566 mV below REF, so each row is not measured and fails. The
-       dynamic_range entry is pending until that row is met without the
-       fault.
+       cmrr and dynamic_range, each judged in the sign-off run. On the
+       first cut each of those benches voided at tt with OUT 566 mV below
+       REF.
    * - D6
      - Pair A swapped gives OUT - REF = -10 (INP - INN), and every row
        passes at tt because the gain bench takes the magnitude.
      - serious
      - Gain error from the signed gain against +10.
-     - gain_pair_a_swapped against gain_error, 198.9 % at tt. The gain
-       windows of the noise, cmrr, response and stability benches void the
-       same channel.
+     - gain_pair_a_swapped against gain_error, judged in the sign-off run
+       (198.9 % at tt on the first cut). The gain windows of the noise,
+       cmrr, response and stability benches void the same channel.
    * - D7
      - The start-up bench ramps only the channel's supply.
      - minor
      - Supply, bridge excitation and bias current ramped together in
        10 us, and a second case with the bias current 1 ms late.
-     - startup and startup_late_bias, met at every locked corner. Settling
-       takes 132.8 to 252.9 us, and 1126 to 1244 us with the late bias,
-       both worst at slow_cold.
+     - startup and startup_late_bias. Met, settling in 88.0 to 236.8 us
+       and in 1080 to 1233 us with the late bias, both worst at slow_cold
+       (L1).
+   * - D8
+     - With 300 mV of bridge imbalance (an arm open or shorted) pair A
+       reached 337 mV of forward bias at slow_cold.
+     - minor
+     - The overrange bench finds the imbalance up to which the 0.3 V limit
+       holds and opens one arm, and the datasheet states both.
+     - overrange (figures only). The limit holds up to 300 mV of imbalance
+       at tt and slow_cold, 299.7 mV at fast_hot and 279.4 mV at
+       fast_hot_low, and down to -299.9 mV at every corner. With an open
+       arm the forward bias reaches 318.9 mV (slow_cold) to 377.3 mV
+       (fast_hot) and the input current 35.5 to 48.2 uA, and after the arm
+       closes OUT returns to its former level within 68.4 us (fast_hot) to
+       181.8 us (slow_cold) (L1).
    * - D9
      - The systematic offset is not stated.
      - minor
      - offset_mean, the mean of the 20-sample run at every locked corner,
        held within the 3 mV offset budget.
-     - Met. 0.84 mV at tt, 0.19 mV at slow_cold, 2.16 mV at fast_hot,
-       1.42 mV at slow_hot and 2.23 mV at fast_hot_low.
+     - Met. -0.40 mV at tt, -0.19 mV at slow_cold, -1.84 mV at fast_hot,
+       -1.73 mV at slow_hot and -1.78 mV at fast_hot_low (L1).
+   * - D10
+     - DDA1 as a follower with 5 pF had 17 deg of phase margin. It is
+       compensated for its feedback factor of 0.1 only.
+     - minor
+     - The dda_gain bench finds the least closed-loop gain with 55 deg,
+       and the datasheet states it.
+     - dda_gain. The least gain is 10 at every locked corner, with 63.3 to
+       70.6 deg there, 9.9 to 16.2 deg at a gain of 2 and 24.3 to 42.1 deg
+       at a gain of 1 (L2).
+
+4 Review of the second transistor cut
+=====================================
+
+A reading of the second cut that had no part in its design gave findings
+E1 to E14, kept with their runs in the note Review of the second transistor
+cut. The table below gives each with its state on the folded design, from
+the runs of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - E1
+     - Gain error over mismatch reached 1.95 % at tt and slow_cold, with
+       a DC loop gain of 38 dB and the mirror bottoms in triode.
+     - serious
+     - Folded input stage with a higher DC loop gain, larger tails.
+     - gain_error_mismatch. Met, worst 1.26 % at slow_cold (L1).
+   * - E2
+     - CMRR at slow_cold was a systematic 64.7 to 67.7 dB, because o1 did
+       not track nd over temperature.
+     - minor
+     - A denser common source and a 1 % narrower mirror output.
+     - cmrr_mismatch. Met, 76.83 dB at slow_cold. The worst corner is now
+       fast_hot at 67.69 dB, 1.7 dB above the row and systematic (L1).
+   * - E3
+     - Tail cascodes left saturation at 1.08 V and 105 C, pair B's by
+       66 mV with a gm/gds of 3.8.
+     - minor
+     - Narrower tail-cascode gate diode, 4 um tails and 2 um cascodes.
+     - Improved, not closed. Pair B's cascode (xtbc) keeps 6 mV above vdss
+       at a balanced bridge and falls 8 mV below it with vo1 at 0.905 V
+       at slow_hot, with a gm/gds of 31 to 52 (10 and -3 mV at
+       fast_hot_low). Pair A's keeps 65 to 71 mV (L4). THD there is
+       -68.39 and -69.46 dBc (L1).
+   * - E4
+     - THD at fast_hot_low held for 1 mV of added offset and failed at
+       3 mV.
+     - minor
+     - More swing at both ends of vo1 (folded stage).
+     - thd at ±3 mV of added offset is -64.9 dBc at worst, and THD holds
+       from -5 to +9 mV at slow_hot and fast_hot_low (L6). thd_offset at
+       -9 mV is out of reach (-49.65 dBc, note Failure: THD with 9 mV of
+       input offset at 105 C on 1.08 V).
+   * - E5
+     - Bias lines carried a quarter of the output noise where the dynamic
+       range had 0.12 dB of margin.
+     - minor
+     - Larger input devices and tails, which raise the signal's share.
+     - dynamic_range has 1.08 dB of margin at slow_hot (65.08 dB, L1).
+       The noise split by device was not rerun on the folded design.
+   * - E6
+     - The bias bench compared with the old sink currents.
+     - minor
+     - Nominals of 0.5 and 0.4 uA in the deck, and the bias note's tables
+       at the five corners.
+     - Closed. The bias note gives the bench's figures at the five
+       corners (``signoff sim signoff/eladda.toml bias --corner CORNER``).
+   * - E7
+     - The gain DDA's output swing ran out at both ends at 1.08 V and
+       105 C.
+     - note
+     - Folded stage with a dense common source.
+     - At the low end (vo1 at 0.31 V) the common source keeps 107 to
+       116 mV above vdss, and at the top (vo1 at 0.91 V) the PMOS load
+       keeps 33 to 39 mV (L4). The top end sets thd_offset (E4).
+   * - E8
+     - Phase margin against the load on OUT.
+     - note
+     - The datasheet states 20 pF as the largest load.
+     - The filter DDA has 67.3 deg at fast_hot_low with 5 pF, 59.5 deg
+       with 20 pF and 49.0 deg with 50 pF, and 59.2 deg at slow_cold with
+       50 pF (L5). The gain DDA stays at 64.7 deg. The least margins over
+       the locked corners and crossings are 64.4 deg (gain DDA, ff_cold_low)
+       and 67.3 deg (filter DDA, fast_hot_low) (L1, L3).
+   * - E9
+     - The gain DDA is compensated for its own divider only.
+     - note
+     - The datasheet states the least gain (D10).
+     - least_gain is 10 at every corner (L2).
+   * - E10
+     - Start-up at slow_cold with the bias late.
+     - note
+     - None needed.
+     - Settling in at most 1233 us with the late bias (L1). The forward
+       bias during power-up was not rerun on the folded design.
+   * - E11
+     - Input common-mode range and forward bias.
+     - note
+     - None needed.
+     - forward_bias is 129.5 to 168.1 mV over the five corners (L1). The
+       common-mode sweep was not rerun on the folded design.
+   * - E12
+     - Supply rejection has no row.
+     - note
+     - The datasheet states it.
+     - Not rerun on the folded design.
+   * - E13
+     - Offset mean and spread.
+     - note
+     - None needed.
+     - offset_sigma is 0.242 to 0.263 mV and offset_mean -1.84 to
+       -0.19 mV over the five corners (L1).
+   * - E14
+     - Records no longer matched the design.
+     - note
+     - Pending list, README, bias note and device comments brought in
+       line with the folded design.
+     - Closed in this tree.

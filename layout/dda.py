@@ -27,64 +27,67 @@ import klayout.db as db      # noqa: E402
 import sg13g2_pycell_lib     # noqa: E402,F401  registers SG13_dev
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from eladda.netlist import NetlistError, flatten   # noqa: E402
 
 
 # ============================================================================
 # Devices of dda, flattened from ip/dda.spice (um)
 # ============================================================================
-# A size change is an edit of this table. A new device also needs a place in
-# one of the rows below.
 
-DEVICES = {
-    # name     kind    drain   gate    source  bulk       w     l    ng
-    "xref":  ("pmos", "rc",   "vbp",  "vdd",  "vdd",    32,    2,    4),
-    "xrefc": ("pmos", "vbp",  "vbpc", "rc",   "vdd",    32,    1,    4),
-    "xcasd": ("pmos", "vbpc", "vbpc", "vdd",  "vdd",     2,    6,    1),
-    "xta":   ("pmos", "ta",   "vbp",  "vdd",  "vdd",   280,    2,   35),
-    "xtb":   ("pmos", "tb",   "vbp",  "vdd",  "vdd",   280,    2,   35),
-    "xtac":  ("pmos", "sa",   "vbpc", "ta",   "vdd",   280,    1,   35),
-    "xtbc":  ("pmos", "sb",   "vbpc", "tb",   "vdd",   280,    1,   35),
-    "xbp":   ("pmos", "bpc",  "vbp",  "vdd",  "vdd",     8,    2,    1),
-    "xbpc":  ("pmos", "vbnc", "vbpc", "bpc",  "vdd",     8,    1,    1),
-    "xra":   ("pmos", "ira",  "ira",  "sa",   "sa",    100,   10,   10),
-    "xrb":   ("pmos", "irb",  "irb",  "sb",   "sb",    100,   10,   10),
-    "xa1":   ("pmos", "o1",   "ira",  "sa",   "v1",   2200,   10,  220),
-    "xa2":   ("pmos", "nd",   "ira",  "sa",   "v2",   2200,   10,  220),
-    "xb3":   ("pmos", "nd",   "irb",  "sb",   "v3",   2200,   10,  220),
-    "xb4":   ("pmos", "o1",   "irb",  "sb",   "v4",   2200,   10,  220),
-    "xnd":   ("nmos", "ndb",  "nd",   "vss",  "vss",   224,   40,   14),
-    "xno":   ("nmos", "o1b",  "nd",   "vss",  "vss",   224,   40,   14),
-    "xndc":  ("nmos", "nd",   "vbnc", "ndb",  "vss",   224,   10,   14),
-    "xnoc":  ("nmos", "o1",   "vbnc", "o1b",  "vss",   224,   10,   14),
-    "xbn":   ("nmos", "vbnc", "vbnc", "vss",  "vss",   3.2,   14,    1),
-    "xcs":   ("nmos", "out",  "o1",   "vss",  "vss",   168,   14,   15),
-    "xld":   ("pmos", "out",  "vbp",  "vdd",  "vdd",   720,    2,   90),
-}
+KINDS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
+
+
+def read_schematic():
+    """Ports, transistors, the nulling resistor and the Miller capacitor of dda."""
+    try:
+        ports, elements = flatten("ip/dda.spice", "dda", ROOT)
+    except NetlistError as error:
+        raise SystemExit(f"dda.py: error: {error}") from None
+    devices, passives = {}, {}
+    for element in elements:
+        if element.name in devices or element.name in passives.values():
+            raise SystemExit(f"dda.py: error: two elements named {element.name}")
+        width, length = (round(element.params[key] * 1e6, 4) for key in ("w", "l"))
+        if element.model in KINDS:
+            drain, gate, source, bulk = element.nodes
+            fingers = round(element.params.get("ng", 1))
+            devices[element.name] = (KINDS[element.model], drain, gate, source, bulk, width, length, fingers)
+        elif element.model in ("rppd", "cap_cmim"):
+            if element.model in passives:
+                raise SystemExit(f"dda.py: error: more than one {element.model}")
+            passives[element.model] = {"name": element.name, "ends": tuple(element.nodes[:2]),
+                                       "w": width, "l": length}
+        else:
+            raise SystemExit(f"dda.py: error: no drawing for {element.path} ({element.model})")
+    if set(passives) != {"rppd", "cap_cmim"}:
+        raise SystemExit("dda.py: error: dda needs exactly one rppd and one cap_cmim")
+    return ports, devices, passives["rppd"], passives["cap_cmim"]
+
 
 # nulling resistor (rppd) and Miller capacitor (cap_cmim, top plate first)
-RESISTOR  = {"name": "xrz", "ends": ("o1", "mz"), "w": 1,   "l": 20}
-CAPACITOR = {"name": "xcc", "ends": ("mz", "out"), "w": 118, "l": 118}
-
-PORTS = ["vdd", "vss", "v1", "v2", "v3", "v4", "out", "vbp", "vbpc", "ira", "irb"]
+PORTS, DEVICES, RESISTOR, CAPACITOR = read_schematic()
 
 
 # ============================================================================
 # Arrangement
 # ============================================================================
 # Fingers of one unit, the PCell instance that the groups are built from.
-# A device's ng must be a whole number of its units.
+# A device's ng must be a whole number of its units, and every device needs a
+# place in one of the groups below.
 
 UNIT_FINGERS = {
-    "xa1": 11, "xa2": 11, "xb3": 11, "xb4": 11,
-    "xra": 10, "xrb": 10,
-    "xta": 5,  "xtb": 5,  "xtac": 5, "xtbc": 5,
-    "xnd": 1,  "xno": 1,  "xndc": 7, "xnoc": 7,
-    "xcs": 15,
+    "xa1": 15,  "xa2": 15,  "xb3": 15,  "xb4": 15,
+    "xta": 5,   "xtb": 5,   "xtac": 5,  "xtbc": 5,
+    "xsa1": 3,  "xsa2": 3,  "xsb3": 3,  "xsb4": 3,
+    "xnd": 1,   "xno": 1,   "xcs": 5,   "xld": 5,
 }
 
 INPUT_PAIRS    = (("xa1", "xa2"), ("xb3", "xb4"))
+SINKS          = ("xsa1", "xsa2", "xsb3", "xsb4")
 INPUT_COLUMNS  = 4            # units a row, pattern ABBA
-LOAD_COLUMNS   = 10
+ROW_WIDTH      = 690          # um, widest row of the NMOS group
 INPUT_DUMMY    = 2            # fingers of an end dummy
 CAP_UNIT_MAX   = 75           # um, MIM.g allows 5625 um2 a device
 
@@ -99,6 +102,9 @@ TRACK          = 0.3
 TRUNK          = 0.4          # Metal3 trunks
 TRUNK_PITCH    = 0.8
 GAP_SHARED     = 0.6          # Activ to Activ in one well or substrate
+GAP_STRIPE     = 2.6          # units either side of a well tie stripe
+STRIPE         = 0.6          # width of that stripe
+STRIPE_ABOVE   = 18.0         # fingers taller than this get stripes (LU.a)
 GAP_WELLS      = 2.7          # Activ to Activ in wells of two nets
 ROW_SPACE      = 1.2
 TAP_SPACE      = 0.6          # finger Activ to tap Activ
@@ -193,13 +199,14 @@ def dummy_like(unit, fingers=1):
     return Unit(unit.kind, net, net, net, net, unit.finger, unit.length, fingers)
 
 
-def interleave(first, second):
-    """ABBA order of two equal lists of units."""
-    order, a, b = [], list(first), list(second)
-    while a or b:
-        for pick in (a, b, b, a):
+def interleave(*devices):
+    """Units of several devices in the order ABCD DCBA, repeated."""
+    lists, order, forward = [list(units) for units in devices], [], True
+    while any(lists):
+        for pick in (lists if forward else lists[::-1]):
             if pick:
                 order.append(pick.pop())
+        forward = not forward
     return order
 
 
@@ -242,28 +249,59 @@ def input_rows():
 # Groups
 # ============================================================================
 
+def pack(units, width, fingers=1):
+    """Rows of at most width um from a run of units, each with its end dummies."""
+    rows, current = [], []
+
+    def span(members):
+        ends = 2 * dummy_like(members[0], fingers).width
+        return sum(unit.width for unit in members) + ends + GAP_SHARED * (len(members) + 1)
+
+    for unit in units:
+        if current and span(current + [unit]) > width:
+            rows.append(current)
+            current = []
+        current.append(unit)
+    rows.append(current)
+    return [Row(with_dummies(row, fingers)) for row in rows]
+
+
 def groups():
     """Groups from the bottom up, each a list of rows inside one guard ring."""
-    load = interleave(units_of("xnd"), units_of("xno"))
-    load_rows = [load[index:index + LOAD_COLUMNS] for index in range(0, len(load), LOAD_COLUMNS)]
+    # sink array with its reference diode and the followers' sinks in the middle
+    sinks = interleave(*(units_of(name) for name in SINKS))
+    middle = len(sinks) // 2
+    sinks = sinks[:middle] + units_of("xqa") + units_of("xsd") + units_of("xqb") + sinks[middle:]
+    nmos = pack(sinks, ROW_WIDTH)
+    nmos += [Row(with_dummies(units_of("xfa") + units_of("xfb")))]
+
+    # mirror between the two halves of the common source
     sources = units_of("xcs")
-    below, above = sources[:len(sources) // 2], sources[len(sources) // 2:]
-    nmos = [Row(with_dummies([unit])) for unit in below]
-    nmos += [Row(with_dummies(row)) for row in load_rows]
-    nmos += [Row(with_dummies([unit])) for unit in above]
-    cascodes = interleave(units_of("xndc"), units_of("xnoc")) + units_of("xbn")
-    nmos += [Row(with_dummies(cascodes))]
+    half = len(sources) // 2
+    nmos += [Row(with_dummies(sources[:half])),
+             *pack(interleave(units_of("xnd"), units_of("xno")), ROW_WIDTH),
+             Row(with_dummies(sources[half:]))]
 
-    # The output source sits in the cascode row, which is otherwise the
-    # shorter one, to keep the group beside the capacitor narrow.
-    mirrors = units_of("xref") + interleave(units_of("xta"), units_of("xtb")) + units_of("xbp")
-    cascoded = (units_of("xrefc") + interleave(units_of("xtac"), units_of("xtbc")) + units_of("xbpc")
-                + units_of("xcasd") + units_of("xld"))
-    pmos = [Row(with_dummies(mirrors)), Row(with_dummies(cascoded))]
+    tails = units_of("xref") + interleave(units_of("xta"), units_of("xtb")) + units_of("xbp")
+    cascodes = (units_of("xrefc") + interleave(units_of("xtac"), units_of("xtbc")) + units_of("xbpc")
+                + units_of("xcasd"))
+    pmos = [Row(with_dummies(units_of("xld"))), Row(with_dummies(tails)), Row(with_dummies(cascodes))]
 
-    replicas = Row(with_dummies(units_of("xra") + units_of("xrb"), INPUT_DUMMY), own_wells=True)
-    inputs = [replicas, *input_rows()]
-    return {"nmos": nmos, "pmos": pmos, "inputs": inputs}
+    # replicas and drain cascodes, each in a well of its own bulk net
+    wells = units_of("xra") + units_of("xca1") + units_of("xca2") + units_of("xcb3") + units_of("xcb4") + units_of("xrb")
+    inputs = [Row(with_dummies(wells, INPUT_DUMMY), own_wells=True), *input_rows()]
+
+    drawn = {"nmos": nmos, "pmos": pmos, "inputs": inputs}
+    fingers = {}
+    for rows in drawn.values():
+        for row in rows:
+            for unit in row.units:
+                fingers[unit.name] = fingers.get(unit.name, 0) + unit.fingers
+    fingers.pop("dummy", None)
+    for name, device in DEVICES.items():
+        if fingers.get(name) != device[7]:
+            raise SystemExit(f"dda.py: error: {name} is drawn with {fingers.get(name, 0)} of its {device[7]} fingers")
+    return drawn
 
 
 # ============================================================================
@@ -278,6 +316,10 @@ def strips(unit):
     return [unit.source if number % 2 == 0 else unit.drain for number in range(unit.fingers + 1)]
 
 
+def striped(row):
+    return any(unit.kind == "pmos" and unit.finger > STRIPE_ABOVE for unit in row.units)
+
+
 def segments(row):
     """Runs of units that share a well or a substrate tie: (bulk net, [(x, unit)])."""
     runs = []
@@ -285,7 +327,7 @@ def segments(row):
     for unit in row.units:
         separate = unit.kind == "pmos" and (row.own_wells or runs and runs[-1][0] != unit.bulk)
         if runs:
-            x += GAP_WELLS if separate else GAP_SHARED
+            x += GAP_WELLS if separate else GAP_STRIPE if striped(row) else GAP_SHARED
         if not runs or separate:
             runs.append((unit.bulk, []))
         runs[-1][1].append((snap(x), unit))
@@ -371,7 +413,21 @@ def draw_row(drawing, row, x0, y0, mos):
         if members[0][1].kind == "pmos":
             # one implant over the run, since the PCells' own leave notches between units
             tallest = max(unit.finger for _, unit in members)
-            drawing.box("psd", left - 0.18, fingers - 0.3, end + 0.18, fingers + tallest + 0.3)
+            if not striped(row):
+                drawing.box("psd", left - 0.18, fingers - 0.3, end + 0.18, fingers + tallest + 0.3)
+
+            # Fingers taller than 20 um leave P+ too far from the tap row for
+            # LU.a, so N+ stripes between units run down from the tap row.
+            else:
+                for (x, unit), (after, _) in zip(members, members[1:] + [(None, None)]):
+                    ux = x0 + x
+                    drawing.box("psd", ux - 0.18, fingers - 0.3, ux + unit.width + 0.18, fingers + tallest + 0.3)
+                    if after is None:
+                        continue
+                    middle = (ux + unit.width + x0 + after) / 2
+                    drawing.box("activ", middle - STRIPE / 2, fingers, middle + STRIPE / 2, tap + 0.1)
+                    contacts(drawing, middle - STRIPE / 2 + 0.07, fingers + 0.07, middle + STRIPE / 2 - 0.07, tap - 0.3)
+                    drawing.box("metal1", middle - STRIPE / 2 + 0.02, fingers + 0.02, middle + STRIPE / 2 - 0.02, tap + 0.1)
             well = (left - 0.31, fingers - 0.31, end + 0.31, tap_top + 0.31)
             drawing.box("nwell", *well)
             drawing.wells.setdefault(net, []).append(db.DBox(*well))

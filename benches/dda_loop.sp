@@ -29,11 +29,12 @@ vout  out ref 0
 cwvo1 vo1 0 0.3p
 cwtap tap 0 0.2p
 
-* the input wells to substrate, as channel.spice holds them
-cwinn  inn 0 4.72p
-cwinp  inp 0 4.72p
-cwtap3 tap 0 4.72p
-cwref  ref 0 4.72p
+* input wells to substrate, as in the channel, because the extraction
+* leaves n-well junctions out
+cwinn  inn 0 4.64p
+cwinp  inp 0 4.64p
+cwtap3 tap 0 4.64p
+cwref  ref 0 4.64p
 
 * filter DDA's tail and sink currents, each to its own diode load
 vip2  ip2  0 0.4

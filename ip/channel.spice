@@ -23,15 +23,15 @@ cwtap tap vss 0.2p
 cwsum sum vss 0.2p
 cwout out vss 0.3p
 
-* Gain DDA input wells to substrate, 4.72 pF a net at 0.6 V of reverse bias
-* by the kit's n-well diode (ddnwpsub). The drawn 2200u/10u device gave
-* 3.46 pF from 30,900 um2 and 5,140 um of edge, and the figure is scaled
-* with the width to the 3000u device until layout/dda.py draws it.
-* They are carried here because Magic's extraction of the kit leaves n-well
-* junctions out, and the drawn dda must hold no plain capacitor. The replica
-* wells on sa and sb (0.16 pF each) are inside dda and are not carried.
-cwinn inn vss 4.72p
-cwinp inp vss 4.72p
-cwtap3 tap vss 4.72p
-cwref ref vss 4.72p
+* Gain DDA input wells to substrate, 4.64 pF a net at 0.6 V of reverse bias
+* by the kit's n-well diode (ddnwpsub), from the 42,040 um2 and 6,800 um of
+* edge that layout/dda.py draws for the 20 unit wells of each input device.
+* They stay here because Magic's extraction of the kit leaves n-well
+* junctions out, and the drawn dda must hold no plain capacitor. The wells
+* of the replicas (0.17 pF each) and of the drain cascodes (0.02 pF each)
+* are inside dda and are not carried.
+cwinn inn vss 4.64p
+cwinp inp vss 4.64p
+cwtap3 tap vss 4.64p
+cwref ref vss 4.64p
 .ends channel

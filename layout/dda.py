@@ -618,7 +618,7 @@ def draw_group(drawing, rows, x0, y, mos):
 def well_summary(drawing):
     """Area, edge and junction capacitance of the wells of each signal net."""
     lines = []
-    for net in ("v1", "v2", "v3", "v4", "sa", "sb"):
+    for net in sorted(set(drawing.wells) - {"vdd"}):
         region = db.Region()
         for box in drawing.wells.get(net, []):
             region.insert(box.to_itype(0.001))
@@ -627,7 +627,7 @@ def well_summary(drawing):
         bottom, side = WELL_AREA, WELL_EDGE
         farad = (area * bottom[0] / (1 + WELL_BIAS / bottom[1]) ** bottom[2]
                  + edge * side[0] / (1 + WELL_BIAS / side[1]) ** side[2])
-        lines.append(f"{net:4s} well {area:10.1f} um2 {edge:8.1f} um {farad * 1e12:6.2f} pF")
+        lines.append(f"{net:8s} well {area:10.1f} um2 {edge:8.1f} um {farad * 1e12:6.2f} pF")
     return lines
 
 

@@ -41,7 +41,7 @@ Every bench that starts from an operating point first checks that the channel wo
 
 The start-up figures in the table came from a deck whose settling test was broken (doc/notes/failure_startup_settling.md). The corrected bench gives 132.8 us at tt and 252.9 us at slow_cold, and 1127 and 1244 us with the bias current 1 ms late (`signoff sim signoff/eladda.toml startup --corner CORNER`).
 
-The drawn gain DDA (layout/dda.py, pictured in doc/dda_layout.png) is 537.9 by 612.5 um, an area_um2 of 329,492 in `signoff run signoff/dda.toml`.
+The drawn gain DDA (layout/dda.py, pictured in doc/dda_layout.png) is the folded design of ip/dda.spice. It is 712.8 by 792.3 um, an area_um2 of 564,790 in `signoff run signoff/dda.toml`, which passes DRC, LVS and extraction. On the extracted netlist its phase margin in the gain-of-10 loop is 61.1 deg at worst (fast_hot and fast_hot_low) against a limit of 55 deg. The floorplan, the matching and the figures at each corner are in doc/notes/dda_layout.md.
 
 ## 2 Use
 
@@ -62,8 +62,8 @@ The project needs the machine's own tools: ngspice with the IHP SG13G2 kit under
 |---|---|
 | ip/ | hand-written SPICE, one block a file: bias, dda_input, second_stage, dda, dda_filter, gain_network, mfb_network, channel |
 | benches/ | plain ngspice decks, one a row, the bench bridge (sensor.spice), the THD post script and the stability script |
-| eladda/ | the raw-file reader and the spectrum code used by the post script, and the rule check of drawn layouts |
-| layout/ | the gain DDA's layout script, which draws with the kit's PCells |
+| eladda/ | the raw-file reader and the spectrum code used by the post script, the rule check of drawn layouts and the netlist flattener |
+| layout/ | the gain DDA's layout script, which takes its devices from ip/dda.spice and draws them with the kit's PCells |
 | scripts/ | set-up, the crossings runner and the layout picture |
 | signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |

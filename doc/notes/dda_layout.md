@@ -1,0 +1,42 @@
+# Gain DDA layout
+
+## 1 Design
+
+The drawn gain DDA is the folded design of ip/dda.spice, drawn by layout/dda.py with the kit's PCells. The script reads its devices from the schematic through the project's netlist flattener (eladda/netlist.py), so a change of a size in ip/dda.spice reaches the layout without a second table. It stops with an error when a device's finger count is not a whole number of its drawn units, or when a device is not drawn with every one of its fingers.
+
+The cell is 712.8 by 792.3 um (564,790 um2). It holds four groups, each inside its own guard ring, placed from the bottom up as listed below.
+
+| Group | Devices | Arrangement |
+|---|---|---|
+| Passives | Miller capacitor (cap_cmim) and nulling resistor (rppd) | lower left, the capacitor split into plates of at most 75 um a side (MIM.g) |
+| PMOS | second-stage load, tails, reference, their cascodes | beside the passives, the two tails interdigitated in 5-finger units |
+| NMOS | sinks, followers' sinks, mirror, common source | the four sinks interdigitated in 3-finger units (ABCD DCBA) with the reference diode in the middle, the mirror placed between the two halves of the common source |
+| Inputs | the four 3000u input devices, their replicas and drain cascodes | a common-centroid array of 15-finger units, each in a well of its own, with a row of dummy wells above and below |
+
+The input array places four units to a row in the pattern ABBA. The rows alternate between pair A (v1, v2) and pair B (v3, v4), and the second half of the array mirrors the first, so each pair's centroid lies at the array's centre in both directions. Every input unit has its own n-well tied to its own input net, because the inputs are bulk-driven. End dummies of 2 fingers sit at both ends of each row.
+
+## 2 Wells and loads
+
+Magic's extraction of the kit leaves n-well to substrate junctions out. The input wells are the largest of them, so their loads are carried as capacitors in ip/channel.spice and in both DDA benches, computed by the script from the drawn wells with the kit's ddnwpsub diode at 0.6 V of reverse bias. The figures below are printed by `python3 layout/dda.py` on this tree.
+
+| Well net | Area | Edge | Load |
+|---|---|---|---|
+| v1, v2, v3, v4 (each) | 42,036.8 um2 | 6,801.6 um | 4.64 pF |
+| sa, sb (replicas) | 1,656.7 um2 | 241.1 um | 0.17 pF |
+| drain cascodes (each) | 101.9 um2 | 44.5 um | 0.02 pF |
+
+The replica and cascode wells are small and lie inside dda, so they are not carried.
+
+## 3 Latch-up
+
+Rows whose fingers are taller than 18 um (the tails, the reference and the PMOS load, with 64 um fingers) place their units 2.6 um apart with a contacted N+ stripe between each pair, which runs down from the row's tap strip. Without them the kit's DRC reported LU.a in those rows (doc/notes/failure_lu_a_tall_fingers.md). The NMOS group's guard ring and row taps hold every N+ area within 20 um of a substrate tie, which the project's own rule check measures as the latchup_tie_reach row.
+
+## 4 Results
+
+`signoff run signoff/dda.toml` on this tree passes the kit's DRC, LVS and extraction. The drawn cell's phase margin in its gain-of-10 loop (dda_loop bench, extracted netlist, input well loads as above) is listed below against a limit of at least 55 deg.
+
+| Corner | tt | slow_cold | fast_hot | slow_hot | fast_hot_low |
+|---|---|---|---|---|---|
+| Phase margin (deg) | 63.47 | 63.86 | 61.08 | 64.98 | 61.10 |
+
+On the schematic, with the input wells estimated at 4.72 pF before the drawing, the least figure of the same bench was 65.0 deg at fast_hot_low, so the drawn wiring costs about 4 deg at the fast corners. Both own rule rows (latchup_tie_reach and wide_line_space) read 0. The density and antenna rules are not run by the sign-off command, as its notes say.

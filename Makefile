@@ -10,7 +10,7 @@ BENCH   ?= response
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup main test pytest layout signoff bench crossings clean
+.PHONY: setup main test pytest layout extracted signoff bench crossings clean
 
 # tools and Python packages
 setup:
@@ -18,7 +18,7 @@ setup:
 
 # every bench at tt, printing its figures; a missed row (exit 1) is reported
 # and the loop goes on, anything worse stops it
-main: setup
+main: setup extracted
 	@missed=""; \
 	for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt; status=$$?; \
@@ -36,17 +36,26 @@ pytest:
 # drawn cells, from their scripts
 layout: build/gds/dda.gds
 
-build/gds/dda.gds: layout/dda.py
+build/gds/dda.gds: layout/dda.py eladda/netlist.py ip/dda.spice ip/dda_input.spice ip/second_stage.spice
 	$(PYTHON) layout/dda.py -o $@
 
+# Magic's extraction of the drawn gain DDA, with its parallel fingers merged
+# for the channel's benches. Magic writes 1931 single-finger devices, and one
+# THD transient on them outlasts the sign-off command's 30-minute limit.
+extracted: build/extracted/dda_merged.spice
+
+build/extracted/dda_merged.spice: build/gds/dda.gds eladda/reduce.py
+	signoff extract signoff/dda.toml dda
+	$(PYTHON) -m eladda.reduce build/extracted/dda.spice -o $@
+
 # every configuration, even after one fails, so that each verdict is printed
-signoff: layout
+signoff: layout extracted
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
 
 # one bench at one corner: make bench BENCH=thd CORNER=slow_cold
-bench:
+bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every row bench once at each crossing of benches/crossings.toml, outside CI

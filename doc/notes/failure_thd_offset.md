@@ -18,7 +18,7 @@ The table below lists the three attempts, each measured with `signoff sim signof
 | 2 | Input stages folded onto a weak-inversion second stage, 50 uA tails, 3000u input devices | -46.5 dBc at fast_hot_low, -52.2 dBc at slow_hot | met |
 | 3 | Attempt 2 with a denser common source and a 1 % narrower mirror output | -49.65 dBc at fast_hot_low, -52.24 dBc at slow_hot | -67.9 dBc at fast_hot_low, -66.8 dBc at slow_hot |
 
-Attempt 3 is the design. The row stays missed with its best figure of -49.65 dBc at fast_hot_low and is listed in signoff/pending and as out of reach in signoff/eladda.toml.
+Attempt 3 is the design. Each attempt has a record of its own in doc/notes/thd_offset/, and the row's out_of_reach key names the three. The row stays missed with its best figure of -49.65 dBc at fast_hot_low and is listed in signoff/pending.
 
 ## 4 Offset over which THD holds
 

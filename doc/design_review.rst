@@ -171,6 +171,15 @@ come from the runs in the table below, made from the project's root with
        --schematic --at vos=-0.003,0.003 -j 2``, and the same with
        ``--at vos=-0.005,-0.006,-0.007``
      - slow_hot, fast_hot_low
+   * - S1
+     - ``signoff run signoff/eladda.toml``, the sign-off run, with the gain
+       DDA extracted from its layout and its parallel fingers merged, and
+       the planted faults
+     - five locked, 20 samples for the mismatch rows
+   * - S2
+     - ``signoff run signoff/dda.toml``, the drawn gain DDA alone on
+       Magic's extracted netlist, with its rule check and layout faults
+     - five locked
 
 The findings and their state are listed below.
 
@@ -241,17 +250,17 @@ The findings and their state are listed below.
        8 to 12. Stability probes ip/channel.spice itself, and CMRR is taken
        against the differential gain of the same deck.
      - filter_inputs_swapped against startup_target, phase_margin_dda2,
-       cmrr and dynamic_range, each judged in the sign-off run. On the
-       first cut each of those benches voided at tt with OUT 566 mV below
-       REF.
+       cmrr and dynamic_range. On the first cut each of those benches
+       voided at tt with OUT 566 mV below REF. Each of the four is caught
+       in run S1.
    * - D6
      - Pair A swapped gives OUT - REF = -10 (INP - INN), and every row
        passes at tt because the gain bench takes the magnitude.
      - serious
      - Gain error from the signed gain against +10.
-     - gain_pair_a_swapped against gain_error, judged in the sign-off run
-       (198.9 % at tt on the first cut). The gain windows of the noise,
-       cmrr, response and stability benches void the same channel.
+     - gain_pair_a_swapped against gain_error (198.9 % at tt on the first
+       cut), caught in run S1. The gain windows of the noise, cmrr,
+       response and stability benches void the same channel.
    * - D7
      - The start-up bench ramps only the channel's supply.
      - minor

@@ -14,34 +14,63 @@ OUT - REF = +10 (INP - INN). The first DDA holds v1 - v2 = v3 - v4, so the tap f
 
 ## 1 Results
 
-The table below is the sign-off command's table from `signoff run signoff/eladda.toml` on this tree. Every figure comes from the transistor schematic (no layout is drawn yet) at the locked corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 105 C), and "Where" names the worst corner. The dynamic range is an estimate from .noise with flicker included. Rows that are not met stand in signoff/pending with their reason.
+The table below gives the figures of run S1, `signoff run signoff/eladda.toml` on this tree. The gain DDA is simulated from its drawn layout, as Magic extracts it with the parallel fingers merged (doc/notes/failure_extracted_runtime.md). The bias block, the filter DDA and the two networks have no layout and are simulated from their SPICE netlists, which is why the sign-off command marks each row "on the schematic". Each figure is the worst over the five locked corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), fast_hot (ff, 1.32 V, 105 C), slow_hot (ss, 1.08 V, 105 C, wcs passives) and fast_hot_low (ff, 1.08 V, 105 C, bcs passives). The last figure column is the worst of the same rows with every cell on the schematic, from run L1 of the design review (doc/design_review.rst, section 3).
 
-| Row | Limit | Worst | Unit | Where | Status |
+| Row | Limit | Worst, S1 | Unit | Where | Schematic, L1 | Status |
+|---|---|---|---|---|---|---|
+| Gain error at 1 kHz | at most 2 | 0.917 | % | slow_cold | 0.917 | met |
+| THD at 0.6 Vpp, 1 kHz | at most -60 | -68.52 | dBc | slow_hot | -68.39 | met |
+| Dynamic range, 1 Hz to 10 kHz | at least 64 | 65.08 | dB | slow_hot | 65.08 | met |
+| CMRR at DC, worst of 20 samples at tt | at least 60 | 77.56 | dB | tt | 78.68 | met |
+| Input offset sigma, 20 samples at tt | at most 5 | 0.292 | mV | tt | 0.242 | met |
+| Phase margin, gain DDA | at least 55 | 62.06 | deg | fast_hot | 64.66 | met |
+| Phase margin, filter DDA | at least 55 | 67.26 | deg | fast_hot_low | 67.26 | met |
+| Supply current at typical | at most 290 | 277.7 | uA | tt | 277.6 | met |
+| Source-to-well forward bias | at most 300 | 168.1 | mV | fast_hot | 168.1 | met |
+| -3 dB frequency at typical | 9.5 to 10.5 | 10.00 | kHz | tt | 9.986 | met |
+| -3 dB frequency over corners | 5.5 to 20 | 6.250 to 17.84 | kHz | slow_cold, fast_hot | 6.247 to 17.77 | met |
+| Start-up settling | at most 2000 | 241.0 | us | slow_cold | 236.8 | met |
+| Model against transistors, -3 dB frequency | at most 3 | | % | | | not built |
+| THD, stretch | at most -70 | -68.52 | dBc | slow_hot | -68.39 | missed |
+| Input noise at 1 kHz, stretch | at most 60 | 112.8 | nV/rtHz | slow_hot | 113 | missed |
+| Input current at 105 C, reported | | 19.2 to 23.9 | nA | all models at 105 C | 19.3 to 24.1 | reported |
+
+The configuration adds rows of its own for the cases of the design review. They are listed below with the figures of run S1.
+
+| Row | Limit | Worst, S1 | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Gain error at 1 kHz | at most 2 | 1.12 | % | tt | met |
-| THD at 0.6 Vpp, 1 kHz | at most -60 | -61.1 | dBc | fast_hot | met (-71.0 at tt) |
-| Dynamic range, 1 Hz to 10 kHz | at least 64 | 64.16 | dB | fast_hot | met (64.59 at tt) |
-| CMRR at DC, worst of 20 samples | at least 60 | 71.9 | dB | tt | met |
-| Input offset sigma, 20 samples | at most 5 | 0.38 | mV | tt | met |
-| Phase margin, gain DDA | at least 55 | 61.7 | deg | fast_hot | met |
-| Phase margin, filter DDA | at least 55 | 68.9 | deg | fast_hot | met |
-| Supply current at typical | at most 290 | 217 | uA | tt | met |
-| Source-to-well forward bias | at most 300 | 195 | mV | fast_hot | met |
-| -3 dB frequency at typical | 9.5 to 10.5 | 10.02 | kHz | tt | met |
-| -3 dB frequency over corners | 5.5 to 20 | 6.26 to 17.9 | kHz | slow_cold, fast_hot | met |
-| Start-up settling | at most 2000 | 24.3 | us | slow_cold | met |
-| Model against transistors, -3 dB frequency | at most 3 | | % | | not built |
-| THD, stretch | at most -70 | -61.1 | dBc | fast_hot | missed |
-| Input noise at 1 kHz, stretch | at most 60 | 128 | nV/rtHz | fast_hot | missed |
-| Input current at 105 C, reported | | 42.5 | nA | slow_cold models at 105 C | reported |
+| Gain error, worst of 20 samples at every corner | at most 1.5 | 1.234 | % | slow_cold | met |
+| CMRR at DC, worst of 20 samples at every corner | at least 66 | 67.22 | dB | fast_hot_low | met |
+| Mean input offset of the 20 samples | -3 to 3 | -1.896 | mV | fast_hot | met |
+| THD with 9 mV of input offset of either sign | at most -60 | -49.70 | dBc | fast_hot_low, -9 mV | missed, out of reach |
+| Passband peaking | at most 0.1 | 0.011 | dB | fast_hot | met |
+| Attenuation at twice the -3 dB frequency | 11.8 to 12.8 | 12.44 to 12.52 | dB | slow_cold, fast_hot | met |
+| Start-up settling with the bias current 1 ms late | at most 2000 | 1237 | us | slow_cold | met |
+| Start-up target, OUT - REF of the working channel | at most 150 | 18.9 | mV | fast_hot | met |
 
-The configuration adds rows of its own for the cases of the design review (doc/design_review.rst): gain error over the mismatch run (1.81 %, met), THD with 9 mV of input offset (-37.1 dBc at fast_hot, missed), gain, THD and CMRR at ff on 1.08 V and 105 C (1.11 %, -57.5 dBc and 68.5 dB, THD missed), passband peaking (0.012 dB), roll-off at twice the -3 dB frequency (12.45 to 12.56 dB) and the start-up target (21.3 mV at most). The design notes are in doc/notes/, the channel's in doc/notes/channel.md.
+THD with 9 mV of offset is missed at 1.08 V and 105 C only, on the -9 mV side, where the top of the vo1 swing comes within 0.1 V of the supply and the class-A load of the second stage leaves saturation. Three attempts are recorded in doc/notes/thd_offset/, and the row stands in signoff/pending. THD meets -60 dBc from -5 to +9 mV of added input offset at both of those corners (run L6), which covers the 3 mV offset budget.
 
-Every bench that starts from an operating point first checks that the channel works there. When OUT lies more than 150 mV from REF, or the gain that the bench measures lies outside 8 to 12, the run prints its reason and no figure, and its row is not measured and fails. These benches switch off ngspice's transient fallback for the operating point, so one that does not converge ends the run with an error. The gain error is taken from the signed gain, so an inverted channel reads near 200 %. CMRR is the differential gain measured in the same deck over the common-mode gain. The stability bench is a script (benches/stability.py) that inserts its loop probes into ip/channel.spice itself and simulates the result. The start-up bench ramps the supply, the bridge excitation and the bias current together in 10 us, and the startup_late_bias row brings the bias current 1 ms late. The offset bench also gives the mean of its mismatch run at every locked corner (offset_mean).
+Run S1 ends in SIGNOFF OPEN: every failed item is listed in signoff/pending. Each of its six planted faults is caught by the row that it names. The design notes are in doc/notes/, the channel's in doc/notes/channel.md.
 
-The start-up figures in the table came from a deck whose settling test was broken (doc/notes/failure_startup_settling.md). The corrected bench gives 132.8 us at tt and 252.9 us at slow_cold, and 1127 and 1244 us with the bias current 1 ms late (`signoff sim signoff/eladda.toml startup --corner CORNER`).
+Every bench that starts from an operating point first checks that the channel works there. When OUT lies more than 150 mV from REF, or the gain that the bench measures lies outside 8 to 12, the run prints its reason and no figure, and its row is not measured and fails. These benches switch off ngspice's transient fallback for the operating point, so one that does not converge ends the run with an error. The gain error is taken from the signed gain, so an inverted channel reads near 200 %. CMRR is the differential gain measured in the same deck over the common-mode gain. The stability bench is a script (benches/stability.py) that inserts its loop probes into ip/channel.spice itself and simulates the result. The start-up bench ramps the supply, the bridge excitation and the bias current together in 10 us.
 
-The drawn gain DDA (layout/dda.py, pictured in doc/dda_layout.png) is the folded design of ip/dda.spice. It is 712.8 by 792.3 um, an area_um2 of 564,790 in `signoff run signoff/dda.toml`, which passes DRC, LVS and extraction. On the extracted netlist its phase margin in the gain-of-10 loop is 61.1 deg at worst (fast_hot and fast_hot_low) against a limit of 55 deg. The floorplan, the matching and the figures at each corner are in doc/notes/dda_layout.md.
+### 1.1 Drawn gain DDA
+
+The drawn gain DDA (layout/dda.py, pictured in doc/dda_layout.png) is the folded design of ip/dda.spice. It is 712.8 by 792.3 um, an area_um2 of 564,790. Run S2, `signoff run signoff/dda.toml` on this tree, passes the kit's DRC, LVS and extraction, both rule rows of the project's own check and both planted layout faults, and ends in SIGNOFF PASS. On Magic's extracted netlist the phase margin of the drawn DDA in its gain-of-10 loop is 61.08 deg at worst (fast_hot) against the limit of 55 deg. The floorplan and the figures at each corner are in doc/notes/dda_layout.md.
+
+### 1.2 Conditions of use
+
+The figures below bound the channel's use. They come from the schematic runs of the design review (doc/design_review.rst, section 3).
+
+| Condition | Figure | Run |
+|---|---|---|
+| Largest load on OUT | 20 pF, with 59.5 deg of phase margin in the filter DDA at fast_hot_low (49.0 deg with 50 pF) | L5 |
+| Least closed-loop gain of the gain DDA with 55 deg | 10 at every locked corner | L2 |
+| Bridge imbalance with forward bias held to 300 mV | from -299.9 mV up to 279.4 mV at worst (fast_hot_low), 300 mV at tt and slow_cold | L1 |
+| One bridge arm open | forward bias 318.9 to 377.3 mV, input current 35.5 to 48.2 uA, OUT recovered 68.4 to 181.8 us after the arm closes | L1 |
+| Added input offset with THD at -60 dBc or better | -5 to +9 mV at slow_hot and fast_hot_low | L6 |
+
+Run L3 took each row bench once at twelve crossings of the specification's ranges (doc/notes/crossings.md). Every row was met at every crossing except THD with 9 mV of offset at ss and ff on 1.08 V and 105 C.
 
 ## 2 Use
 
@@ -49,8 +78,8 @@ Two commands set everything up on a fresh machine and run it from the project's 
 
 | Command | What it does |
 |---|---|
-| `make main` | installs what is missing, then runs every bench at tt and prints its figures |
-| `make test` | installs what is missing, runs the pytest tests, then `signoff run signoff/eladda.toml` whole |
+| `make main` | installs what is missing, draws and extracts the gain DDA, then runs every bench at tt and prints its figures |
+| `make test` | installs what is missing, runs the pytest tests, draws and extracts the gain DDA, then runs `signoff run` whole on signoff/eladda.toml and signoff/dda.toml |
 
 `make bench BENCH=thd CORNER=slow_cold` runs one bench at one corner while designing. The decks and logs are left in build/signoff/.
 
@@ -62,9 +91,9 @@ The project needs the machine's own tools: ngspice with the IHP SG13G2 kit under
 |---|---|
 | ip/ | hand-written SPICE, one block a file: bias, dda_input, second_stage, dda, dda_filter, gain_network, mfb_network, channel |
 | benches/ | plain ngspice decks, one a row, the bench bridge (sensor.spice), the THD post script and the stability script |
-| eladda/ | the raw-file reader and the spectrum code used by the post script, the rule check of drawn layouts and the netlist flattener |
+| eladda/ | the raw-file reader and the spectrum code used by the post script, the rule check of drawn layouts, the netlist flattener and the merge of parallel fingers in extracted netlists |
 | layout/ | the gain DDA's layout script, which takes its devices from ip/dda.spice and draws them with the kit's PCells |
 | scripts/ | set-up, the crossings runner and the layout picture |
 | signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the layout picture |

@@ -16,7 +16,7 @@ OUT - REF = +10 (INP - INN). The first DDA holds v1 - v2 = v3 - v4, so the tap f
 
 The table below gives the figures of run S1, `signoff run signoff/eladda.toml` on this tree. The gain DDA is simulated from its drawn layout, as Magic extracts it with the parallel fingers merged (doc/notes/failure_extracted_runtime.md). The bias block, the filter DDA and the two networks have no layout and are simulated from their SPICE netlists, which is why the sign-off command marks each row "on the schematic". Each figure is the worst over the five locked corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), fast_hot (ff, 1.32 V, 105 C), slow_hot (ss, 1.08 V, 105 C, wcs passives) and fast_hot_low (ff, 1.08 V, 105 C, bcs passives). The last figure column is the worst of the same rows with every cell on the schematic, from run L1 of the design review (doc/design_review.rst, section 3).
 
-| Row | Limit | Worst, S1 | Unit | Where | Schematic, L1 | Status |
+| Row | Limit | Extracted, S1 | Unit | Where | Schematic, L1 | Status |
 |---|---|---|---|---|---|---|
 | Gain error at 1 kHz | at most 2 | 0.917 | % | slow_cold | 0.917 | met |
 | THD at 0.6 Vpp, 1 kHz | at most -60 | -68.52 | dBc | slow_hot | -68.39 | met |
@@ -37,7 +37,7 @@ The table below gives the figures of run S1, `signoff run signoff/eladda.toml` o
 
 The configuration adds rows of its own for the cases of the design review. They are listed below with the figures of run S1.
 
-| Row | Limit | Worst, S1 | Unit | Where | Status |
+| Row | Limit | Extracted, S1 | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Gain error, worst of 20 samples at every corner | at most 1.5 | 1.234 | % | slow_cold | met |
 | CMRR at DC, worst of 20 samples at every corner | at least 66 | 67.22 | dB | fast_hot_low | met |

@@ -19,4 +19,4 @@ The reduction is not exact in the model. The kit's PSP wrapper passes ng to the 
 | tt | 63.47 deg | 64.08 deg | +0.61 deg |
 | fast_hot | 61.08 deg | 62.06 deg | +0.98 deg |
 
-The channel's stability rows (phase_margin_dda1 and phase_margin_dda2) therefore read up to about 1 deg high for the gain DDA. The cause within the model was not traced.
+The summed junction areas are not the cause. The same bench at fast_hot on the merged netlist with every ad, as, pd and ps removed, so that the kit's formulas for ng fingers apply, gave 62.12 deg. Magic's single fingers with their areas removed gave 60.39 deg, because the kit's formula for a lone finger draws larger diffusions than Magic's shared ones. The difference therefore lies in how the model treats one device of ng fingers against ng devices of one finger, which was not traced further. For this reason the channel's phase_margin_dda1 row can read up to about 1 deg high.

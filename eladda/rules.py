@@ -10,6 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from eladda.netlist import NetlistError, statements, subcircuits
+
 
 # ============================================================================
 # Layers (layer, datatype) and limits (um)
@@ -146,20 +148,13 @@ def wide_space(layout, top, rule):
 
 def subckt_ports(path, cell):
     """Ports of one subcircuit in a SPICE netlist, in lower case."""
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"{path}: no such netlist")
-    statements = []
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-    for statement in statements:
-        words = statement.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return [word.lower() for word in words[2:] if "=" not in word]
-    raise RuleError(f"{path}: has no subcircuit {cell}")
+    try:
+        library = subcircuits(statements(Path(path).resolve(), Path.cwd()))
+    except (NetlistError, UnicodeDecodeError) as error:
+        raise RuleError(str(error)) from None
+    if cell.lower() not in library:
+        raise RuleError(f"{path}: has no subcircuit {cell}")
+    return library[cell.lower()].ports
 
 
 def labels(layout, top):

@@ -76,7 +76,7 @@ def reduce(text):
         # drain and source are interchangeable, so a finger is keyed by its
         # two diffusion nets in a fixed order and its areas follow the net
         first, second = sorted((drain, source))
-        others = tuple(sorted((key, text) for key, text in params.items()
+        others = tuple(sorted((key, setting) for key, setting in params.items()
                               if key not in SUMMED + ("w", "l", "ng", "m")))
         if value(name, params, "m", 1.0) != 1.0:
             raise NetlistError(f"{name}: m is not merged")
@@ -104,7 +104,7 @@ def reduce(text):
         fields = [group["name"], first, gate, second, bulk, model,
                   f"w={group['w']:.6g}", f"l={length_nm * 1e-9:.6g}", f"ng={round(group['ng'])}",
                   f"ad={ad:.6g}", f"pd={pd:.6g}", f"as={as_:.6g}", f"ps={ps:.6g}",
-                  *(f"{key}={text}" for key, text in others)]
+                  *(f"{option}={setting}" for option, setting in others)]
         output[place] = " ".join(fields)
     return "\n".join(output) + "\n", len(groups)
 

@@ -166,10 +166,13 @@ def _read_plot(content, offset, path):
     flags = _flags(fields["flags"], path)
 
     # data section
+    complex_data = "complex" in flags
     if section == "binary":
-        data, offset = _binary_data(content, offset, points, variables, path)
+        data, offset = _binary_data(content, offset, points, variables, path,
+                                    complex_data)
     else:
-        data, offset = _ascii_data(content, offset, points, variables, path)
+        data, offset = _ascii_data(content, offset, points, variables, path,
+                                   complex_data)
 
     plot = RawPlot(title=fields.get("title", ""), date=fields.get("date", ""),
                    plotname=fields["plotname"], flags=flags, names=names,
@@ -210,18 +213,17 @@ def _flags(text, path):
     unknown = [flag for flag in flags if flag not in KNOWN_FLAGS]
     if unknown:
         raise RawGarbledError(f"{path}: unknown flags {' '.join(unknown)!r}")
-    if "complex" in flags:
-        raise RawUnsupportedError(f"{path}: complex data (AC or noise "
-                                  "analysis) is not supported")
-    if "real" not in flags:
-        raise RawGarbledError(f"{path}: flags {text!r} name no data type")
+    if ("real" in flags) == ("complex" in flags):
+        raise RawGarbledError(f"{path}: flags {text!r} name no single data type")
     if "unpadded" in flags:
         raise RawUnsupportedError(f"{path}: unpadded data is not supported")
     return flags
 
 
-def _binary_data(content, offset, points, variables, path):
-    values = points * variables
+def _binary_data(content, offset, points, variables, path, complex_data):
+    # a complex value is its real and its imaginary part
+    parts = 2 if complex_data else 1
+    values = points * variables * parts
     needed = 8 * values
     available = len(content) - offset
     if available < needed:
@@ -231,6 +233,8 @@ def _binary_data(content, offset, points, variables, path):
 
     # Data is native double, which is little endian on every host in use
     data = np.frombuffer(content, dtype="<f8", count=values, offset=offset)
+    if complex_data:
+        data = data[0::2] + 1j * data[1::2]
     offset += needed
     rest = content[offset:]
     if rest and not NEXT_PLOT.match(rest):
@@ -239,7 +243,7 @@ def _binary_data(content, offset, points, variables, path):
     return data.reshape(points, variables).copy(), offset
 
 
-def _ascii_data(content, offset, points, variables, path):
+def _ascii_data(content, offset, points, variables, path, complex_data):
     following = NEXT_PLOT.search(content, offset)
     end = following.start() if following else len(content)
     text = content[offset:end].decode("latin-1")
@@ -266,7 +270,11 @@ def _ascii_data(content, offset, points, variables, path):
             raise RawGarbledError(f"{path}: point {number} is labelled "
                                   f"{row[0][:20]!r}")
     try:
-        data = np.array([row[1:] for row in rows], dtype=np.float64)
+        if complex_data:
+            data = np.array([[_complex(token) for token in row[1:]]
+                             for row in rows], dtype=np.complex128)
+        else:
+            data = np.array([row[1:] for row in rows], dtype=np.float64)
     except ValueError:
         bad = next((token for row in rows for token in row[1:]
                     if not _is_number(token)), "?")
@@ -275,9 +283,19 @@ def _ascii_data(content, offset, points, variables, path):
     return data.reshape(points, variables), end
 
 
+def _complex(token):
+    real, comma, imaginary = token.partition(",")
+    if not comma:
+        raise ValueError(token)
+    return complex(float(real), float(imaginary))
+
+
 def _is_number(token):
     try:
-        float(token)
+        if "," in token:
+            _complex(token)
+        else:
+            float(token)
     except ValueError:
         return False
     return True

@@ -137,15 +137,48 @@ def test_two_plots(tmp_path):
         read_raw(path)
 
 
-def test_complex_rejected(tmp_path):
-    header = ("Title: ac\nDate: none\nPlotname: AC Analysis\n"
-              "Flags: complex\nNo. Variables: 2\nNo. Points: 1\n"
-              "Variables:\n\t0\tfrequency\tfrequency grid=3\n"
-              "\t1\tv(out)\tvoltage\nBinary:\n")
-    path = write(tmp_path, header.encode() + struct.pack("<4d", 1, 0, 1, 0))
+AC_HEADER = ("Title: ac\nDate: none\nPlotname: AC Analysis\n"
+             "Flags: complex\nNo. Variables: 2\nNo. Points: 2\n"
+             "Variables:\n\t0\tfrequency\tfrequency grid=3\n"
+             "\t1\tv(out)\tvoltage\n")
 
-    with pytest.raises(RawUnsupportedError, match="complex"):
+
+def test_complex_binary(tmp_path):
+    data = struct.pack("<8d", 10, 0, 1, -2, 100, 0, 0.5, 0.25)
+    path = write(tmp_path, (AC_HEADER + "Binary:\n").encode() + data)
+
+    plot = read_raw(path)
+    assert plot.scale.real.tolist() == [10, 100]
+    assert plot.vector("out").tolist() == [1 - 2j, 0.5 + 0.25j]
+
+
+def test_complex_ascii(tmp_path):
+    text = AC_HEADER + "Values:\n0\t1.0e1,0.0\n\t1.0,-2.0\n1\t1.0e2,0.0\n\t0.5,0.25\n"
+    plot = read_raw(write(tmp_path, text.encode()))
+
+    assert plot.vector("v(out)").tolist() == [1 - 2j, 0.5 + 0.25j]
+
+
+def test_complex_truncated(tmp_path):
+    data = struct.pack("<7d", 10, 0, 1, -2, 100, 0, 0.5)
+    path = write(tmp_path, (AC_HEADER + "Binary:\n").encode() + data)
+
+    with pytest.raises(RawTruncatedError, match="56 bytes"):
         read_raw(path)
+
+
+def test_complex_ascii_garbled(tmp_path):
+    text = AC_HEADER + "Values:\n0\t1.0e1,0.0\n\t1.0\n1\t1.0e2,0.0\n\t0.5,0.25\n"
+
+    with pytest.raises(RawGarbledError, match="not a number"):
+        read_raw(write(tmp_path, text.encode()))
+
+
+def test_two_data_types(tmp_path):
+    text = AC_HEADER.replace("Flags: complex", "Flags: real complex") + "Binary:\n"
+
+    with pytest.raises(RawGarbledError, match="single data type"):
+        read_raw(write(tmp_path, text.encode()))
 
 
 # ----------------------------------------------------------------------------

@@ -14,8 +14,9 @@ if [ -n "$missing" ]; then
     apt-get install -y $missing
 fi
 
-# the sign-off command and the kit come with the machine
+# the sign-off command, OpenVAF and the kit come with the machine
 command -v signoff >/dev/null 2>&1 || { echo "setup: error: signoff is not installed" >&2; exit 1; }
+command -v openvaf >/dev/null 2>&1 || { echo "setup: error: openvaf is not installed" >&2; exit 1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: error: no ihp-sg13g2 kit under PDK_ROOT" >&2; exit 1; }
 
 # Python packages

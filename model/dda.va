@@ -1,0 +1,66 @@
+// ----------------------------------------------------------------------------
+// dda.va                 Behavioural DDA for the long records
+// ----------------------------------------------------------------------------
+`include "constants.vams"
+`include "disciplines.vams"
+
+module eladda_dda(vdd, vss, v1, v2, v3, v4, out, vbp, vbpc, ira, irb);
+    inout vdd, vss, v1, v2, v3, v4, out, vbp, vbpc, ira, irb;
+    electrical vdd, vss, v1, v2, v3, v4, out, vbp, vbpc, ira, irb;
+    electrical state;
+
+    // fitted at each corner
+    parameter real a0       = 2000   from (1:inf);    // DC gain, V/V
+    parameter real fp       = 400    from (0:inf);    // dominant pole, Hz
+    parameter real sr       = 1e6    from (0:inf);    // slew rate, V/s
+    parameter real vos      = 0;                      // input offset, V
+    parameter real k3       = 0;                      // third-order term, 1/V^2 at the output
+    parameter real vmid     = 0.6;                    // output at zero error, V
+    parameter real headroom_high = 0.1 from [0:inf);  // swing limit below vdd, V
+    parameter real headroom_low  = 0.1 from [0:inf);  // swing limit above vss, V
+    parameter real cin      = 0      from [0:inf);    // input capacitance a pin, F
+
+    // fixed
+    parameter real rout     = 100    from (0:inf);    // output resistance, Ohm
+    parameter real knee     = 0.01   from (0:inf);    // width of the swing limit, V
+    parameter real stiffness = 1000  from (0:inf);    // gain loss beyond the swing limit
+
+    real vd, imax, cstate, upper, lower;
+
+    analog function real softplus;
+        input z;
+        real z;
+        softplus = (z > 0) ? z + ln(1 + exp(-z)) : ln(1 + exp(z));
+    endfunction
+
+    analog begin
+        // The state node holds the output excursion from vmid in volts, on a
+        // 1 Ohm conductance, so its capacitor sets the pole and its largest
+        // charging current the slew rate.
+        cstate = 1 / (`M_TWO_PI * fp);
+        imax   = sr * cstate;
+
+        // differential error of the two pairs
+        vd = V(v1, v2) - V(v3, v4) + vos;
+
+        // swing limits, in the state's own volts
+        upper = V(vdd, vss) - headroom_high - vmid;
+        lower = headroom_low - vmid;
+
+        // state: gm-limited charging against a compressing load
+        I(state) <+ -imax * tanh(a0 * vd / imax);
+        I(state) <+ V(state) + k3 * pow(V(state), 3);
+        I(state) <+ stiffness * knee * softplus((V(state) - upper) / knee);
+        I(state) <+ -stiffness * knee * softplus((lower - V(state)) / knee);
+        I(state) <+ ddt(cstate * V(state));
+
+        // input pins, each a well
+        I(v1, vss) <+ ddt(cin * V(v1, vss));
+        I(v2, vss) <+ ddt(cin * V(v2, vss));
+        I(v3, vss) <+ ddt(cin * V(v3, vss));
+        I(v4, vss) <+ ddt(cin * V(v4, vss));
+
+        // output
+        I(out, vss) <+ (V(out, vss) - vmid - V(state)) / rout;
+    end
+endmodule

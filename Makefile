@@ -5,12 +5,12 @@
 CONFIG  := signoff/eladda.toml
 CONFIGS := signoff/eladda.toml signoff/dda.toml
 BENCHES := gain thd noise cmrr offset stability supply junction response \
-           startup leakage input_device bias networks
+           startup leakage input_device bias networks model
 BENCH   ?= response
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup main test pytest layout extracted signoff bench crossings clean
+.PHONY: setup main test pytest model layout extracted signoff bench records crossings clean
 
 # tools and Python packages
 setup:
@@ -18,7 +18,7 @@ setup:
 
 # every bench at tt, printing its figures; a missed row (exit 1) is reported
 # and the loop goes on, anything worse stops it
-main: setup extracted
+main: setup model extracted
 	@missed=""; \
 	for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt; status=$$?; \
@@ -32,6 +32,13 @@ test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# behavioural DDA, compiled from its source and never committed
+model: build/model/dda.osdi
+
+build/model/dda.osdi: model/dda.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # drawn cells, from their scripts
 layout: build/gds/dda.gds
@@ -49,14 +56,20 @@ build/extracted/dda_merged.spice: build/gds/dda.gds eladda/reduce.py
 	$(PYTHON) -m eladda.reduce build/extracted/dda.spice -o $@
 
 # every configuration, even after one fails, so that each verdict is printed
-signoff: layout extracted
+signoff: model layout extracted
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
 
 # one bench at one corner: make bench BENCH=thd CORNER=slow_cold
-bench: extracted
+bench: model extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# long records on the fitted model at the five corners, outside CI, written
+# to doc/records: make records RUN=R1
+records: setup model extracted
+	@[ -n "$(RUN)" ] || { echo "records: name the run, as in make records RUN=R1" >&2; exit 2; }
+	$(PYTHON) scripts/records.py --run $(RUN) --workers 2
 
 # every row bench once at each crossing of benches/crossings.toml, outside CI
 crossings: setup

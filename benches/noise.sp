@@ -56,5 +56,9 @@ let total_uv = 1e6 * total
 echo "vout_noise_uv = $&total_uv"
 echo "dr_db = $&dr"
 echo "vn_in_1k_nv = $vn_in"
+
+* output density for the datasheet
+setplot noise1
+write noise.raw onoise_spectrum
 .endc
 .end

@@ -51,5 +51,10 @@ let atten = -a2
 echo "f3db_khz = $&f3k"
 echo "peaking_db = $&g_peak"
 echo "atten_2f3_db = $&atten"
+
+* response for the datasheet, on a real frequency scale
+let frequency_hz = real(frequency)
+setscale frequency_hz
+write response.raw gain_db
 .endc
 .end

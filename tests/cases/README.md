@@ -1,4 +1,4 @@
-# Test cases for the THD measurement
+# Test cases
 
 ## 1. Generated files
 
@@ -27,3 +27,16 @@ The THD over harmonics 2 to 10 is therefore -59.586 dBc. The common level of bot
 ## 3. Running the deck by hand
 
     cd /tmp && cp $ROOT/tests/cases/make_raw.sp . && ngspice -b make_raw.sp
+
+## 4. Datasheet inputs
+
+The datasheet tests read the small files below, typed by hand. Their numbers are test inputs, not simulation results. The raw files and run folders of the generator's tests are written by tests/test_datasheet.py into a scratch folder.
+
+| File                         | Stands in for                               | Case                             |
+|------------------------------|---------------------------------------------|----------------------------------|
+| values_good.csv              | the values file of a sign-off run           | every row the generator needs    |
+| values_bad_number.csv        | the values file of a sign-off run           | a value that is not a number     |
+| values_no_value.csv          | the values file of a sign-off run           | no value column                  |
+| thd_amplitude.csv            | the model's record of THD against amplitude | a record that names its run      |
+| thd_amplitude_bad_header.csv | the model's record of THD against amplitude | a column missing from the header |
+| spectrum.csv                 | the model's record of a long spectrum       | a record that names no run       |

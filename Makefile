@@ -62,5 +62,23 @@ bench: extracted
 crossings: setup
 	$(PYTHON) scripts/crossings.py --workers 3
 
+# datasheet from the last sign-off run and single-bench runs beside it, two
+# ngspice runs at a time: make datasheet RUN=S3
+RUN               ?=
+DATASHEET_VALUES  := build/signoff/eladda/spec/values.csv
+DATASHEET_SIMS    := build/datasheet/sim
+DATASHEET_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_hot_low
+DATASHEET_BENCHES := response noise overrange $(if $(wildcard benches/least_gain.sp),least_gain)
+
+.PHONY: datasheet
+datasheet: setup extracted
+	@[ -n "$(RUN)" ] || { echo "datasheet: error: name the sign-off run, as in make datasheet RUN=S3" >&2; exit 2; }
+	@[ -f $(DATASHEET_VALUES) ] || { echo "datasheet: error: $(DATASHEET_VALUES) is missing, so run make signoff first" >&2; exit 2; }
+	@# exit 1 is a missed row: --corner puts the tt-only rows at every corner
+	@signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(DATASHEET_CORNERS) -j 2 \
+		--out $(DATASHEET_SIMS); status=$$?; [ $$status -le 1 ] || exit $$status
+	$(PYTHON) scripts/datasheet.py --run $(RUN) --values $(DATASHEET_VALUES) \
+		--sims $(DATASHEET_SIMS) $(if $(LAYOUT_RUN),--layout-run $(LAYOUT_RUN))
+
 clean:
 	rm -rf build

@@ -437,17 +437,26 @@ class Datasheet:
         calibrated = [name for name in share if not name.startswith("Offset")]
         rss_calibrated = math.sqrt(sum(share[name] ** 2 for name in calibrated))
 
+        # a part measured at fewer corners bounds only those
+        fewer = []
+        for _, row, _, _ in terms:
+            corners = [name for name in self.config.corner_names
+                       if any(value.corner == name for value in self.rows(row))]
+            if len(corners) < len(self.config.corner_names):
+                fewer.append(f"The {row} row is measured at {listed(corners)} only.")
+
         self.heading("3 Total error at full scale")
         self.paragraph(
             f"The error at full scale ({number(peak, 3)} V peak at the output, "
             f"{number(peak / GAIN * 1e3, 3)} mV peak at the input) is split below into its "
             f"parts, each at its own worst corner of sign-off run {self.run}, so the sum bounds "
-            "every corner. The offset is untrimmed and output-referred, its mean from the "
+            f"every corner at which the parts were run. {' '.join(fewer)} The offset is untrimmed and output-referred, its mean from the "
             f"offset_mean row and its spread as {OFFSET_SIGMAS} times the offset_sigma row, "
             f"both multiplied by the gain of {GAIN:g}. The noise is the rms output noise that "
             "the dynamic_range row implies, 0.6 / (2 sqrt 2) / 10^(DR/20) V, an estimate from "
             ".noise with flicker included. The other parts are peak errors. "
-            f"In run {self.run}, {self.signoff_source()}.")
+            f"In run {self.run}, {self.signoff_source()}. The parts are listed below, in % "
+            f"of the {number(peak, 3)} V peak.")
         rows = [[name, row, where, f"{number(volts * 1e3)} mV", f"{number(share[name])} %"]
                 for name, row, where, volts in terms]
         rows.append(["Root-sum-square", "", "", "", f"{number(rss)} %"])
@@ -505,8 +514,8 @@ class Datasheet:
             "It then opens the lower arm on INP for 2 ms with the bridge balanced and gives the "
             "largest forward bias and input current while the arm is open, the time from the "
             "arm closing to OUT staying within 6 mV of its level before, and OUT - REF at the "
-            f"end. The figures are from run {self.sim_label}, in which "
-            f"{self.runs.source(runs)}.")
+            f"end. The table gives these figures at each corner, from run {self.sim_label}, "
+            f"in which {self.runs.source(runs)}.")
         self.add(*table(["Corner", "Lower bound, mV", "Upper bound, mV",
                          "Largest forward bias, mV", "Open arm forward bias, mV",
                          "Open arm input current, uA", "Recovery, us", "Final OUT - REF, mV"],

@@ -80,10 +80,11 @@ Two commands set everything up on a fresh machine and run it from the project's 
 |---|---|
 | `make main` | installs what is missing, draws and extracts the gain DDA, then runs every bench at tt and prints its figures |
 | `make test` | installs what is missing, runs the pytest tests, draws and extracts the gain DDA, then runs `signoff run` whole on signoff/eladda.toml and signoff/dda.toml |
+| `make datasheet RUN=S1` | runs the response, noise and overrange benches at the five corners and writes doc/datasheet.md and its plots from them and from the values of the last `make signoff` (LAYOUT_RUN names the dda run) |
 
 `make bench BENCH=thd CORNER=slow_cold` runs one bench at one corner while designing. The decks and logs are left in build/signoff/.
 
-The project needs the machine's own tools: ngspice with the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. Python 3 with numpy, scipy and pytest runs the THD post script and its tests, and `scripts/setup.sh` installs them.
+The project needs the machine's own tools: ngspice with the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. Python 3 with numpy, scipy and pytest runs the THD post script and its tests, matplotlib draws the datasheet's plots, and `scripts/setup.sh` installs them.
 
 ## 3 Layout of the tree
 
@@ -91,9 +92,9 @@ The project needs the machine's own tools: ngspice with the IHP SG13G2 kit under
 |---|---|
 | ip/ | hand-written SPICE, one block a file: bias, dda_input, second_stage, dda, dda_filter, gain_network, mfb_network, channel |
 | benches/ | plain ngspice decks, one a row, the bench bridge (sensor.spice), the THD post script and the stability script |
-| eladda/ | the raw-file reader and the spectrum code used by the post script, the rule check of drawn layouts, the netlist flattener and the merge of parallel fingers in extracted netlists |
+| eladda/ | the raw-file reader and the spectrum code used by the post script, the datasheet's readers and worst-case pick, the rule check of drawn layouts, the netlist flattener and the merge of parallel fingers in extracted netlists |
 | layout/ | the gain DDA's layout script, which takes its devices from ip/dda.spice and draws them with the kit's PCells |
-| scripts/ | set-up, the crossings runner and the layout picture |
+| scripts/ | set-up, the crossings runner, the layout picture and the datasheet generator |
 | signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes and the layout picture |
+| doc/ | the design review table, the design notes, the layout picture and the generated datasheet with its plots |

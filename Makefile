@@ -80,8 +80,9 @@ crossings: setup
 RUN               ?=
 DATASHEET_VALUES  := build/signoff/eladda/spec/values.csv
 DATASHEET_SIMS    := build/datasheet/sim
+DATASHEET_DDA     := build/datasheet/dda_sim
 DATASHEET_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_hot_low
-DATASHEET_BENCHES := response noise overrange $(if $(wildcard benches/least_gain.sp),least_gain)
+DATASHEET_BENCHES := response noise overrange
 
 .PHONY: datasheet
 datasheet: setup extracted
@@ -90,8 +91,9 @@ datasheet: setup extracted
 	@# exit 1 is a missed row: --corner puts the tt-only rows at every corner
 	@signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(DATASHEET_CORNERS) -j 2 \
 		--out $(DATASHEET_SIMS); status=$$?; [ $$status -le 1 ] || exit $$status
+	signoff sim signoff/dda.toml dda_gain --corner $(DATASHEET_CORNERS) -j 2 --out $(DATASHEET_DDA)
 	$(PYTHON) scripts/datasheet.py --run $(RUN) --values $(DATASHEET_VALUES) \
-		--sims $(DATASHEET_SIMS) $(if $(LAYOUT_RUN),--layout-run $(LAYOUT_RUN))
+		--sims $(DATASHEET_SIMS) --dda-sims $(DATASHEET_DDA) $(if $(LAYOUT_RUN),--layout-run $(LAYOUT_RUN))
 
 clean:
 	rm -rf build

@@ -15,14 +15,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from eladda.channel import (CHANNEL, DDAS, PINS, ChannelError, channel_lines,  # noqa: E402
                             check_ports, instance, model_channel, probed_channel)
-from eladda.fit import FitError, f3db, open_loop, slew, static, swing   # noqa: E402
+from eladda.fit import FitError, capacitance_slope, f3db, open_loop, slew, static, swing   # noqa: E402
 from eladda.rawfile import RawFileError, read_raw                        # noqa: E402
 
 SENSOR = Path("benches/sensor.spice")
 OSDI = Path("build/model/dda.osdi")
 
-# the loop's large step, +-80 mV between the inputs, beyond either rail
+# the loop's large step, +-160 mV between the inputs, beyond either rail
 STEP = {"level": 0.16, "edge": 5e-6, "width": 30e-6, "stop": 60e-6}
+
+# inputs at which the feedback pin's capacitance is taken, full scale and centre
+PIN_SHIFTS = [-0.03, 0.0, 0.03]
 
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|"
                      r"timestep too small|failed!|no such vector|not available|"
@@ -97,6 +100,14 @@ def model_deck(header, netlist, cards, raw):
     ], model_channel("channel_model"), "channel_model", raw, SAVED)
 
 
+def pin_runs():
+    lines = ["* feedback pin's capacitance against its voltage"]
+    for index, shift in enumerate(PIN_SHIFTS):
+        lines += [f"alter @vsigp[dc] = {shift}", "op", f"write loop_op_{index}.raw v(tap)",
+                  "ac lin 1 10k 10k", f"write loop_ac_{index}.raw v(tap) i(vpin)"]
+    return lines
+
+
 def loop_deck(header, netlist, name, cell):
     """One DDA in the channel's gain-of-10 loop, with the channel's own bias."""
     lines = channel_lines()
@@ -116,14 +127,17 @@ def loop_deck(header, netlist, name, cell):
         "* The pin errors hold the third-order term at some 10 uV, so the",
         "* solution is held tighter than the sign-off runs.",
         ".options reltol=1e-5",
-        f"vsigp sigp gb dc 0 pulse(-{STEP['level']} {STEP['level']} {STEP['edge']} "
+        f"vsigp sigp gb dc 0 ac 1 pulse(-{STEP['level']} {STEP['level']} {STEP['edge']} "
         f"100n 100n {STEP['width']} {2 * STEP['width']})",
         "esign sign gb sigp gb -1",
         bias_line,
-        f"xdut vdd 0 inn inp tap ref out {' '.join(bias_nets)} {cell}",
+        f"xdut vdd 0 inn inp tap_pin ref out {' '.join(bias_nets)} {cell}",
+        "vpin tap tap_pin dc 0",
         "xgain out tap ref 0 gain_network",
         ".control",
         LOOP_WORKING,
+        *pin_runs(),
+        "alter @vsigp[dc] = 0",
         "* Both halves start from the operating point, because a sweep that",
         "* begins at a rail does not converge.",
         "dc vsigp 0 0.2 0.001",
@@ -232,6 +246,13 @@ def fit_transistors(folder, header, netlist):
         terms = static(output, error)
         low, high = swing(drive, sweep["out"])
 
+        pin_voltage, pin_capacitance = [], []
+        for index in range(len(PIN_SHIFTS)):
+            pin_voltage.append(read_raw(loop / f"loop_op_{index}.raw").vector("tap")[0])
+            ac = read_raw(loop / f"loop_ac_{index}.raw")
+            pin_capacitance.append((ac.vector("i(vpin)")[0] / ac.vector("tap")[0]).imag / omega)
+        kcin = capacitance_slope(pin_voltage, pin_capacitance)
+
         step = read_raw(loop / "loop_step.raw")
         time, level = step.scale.real, step.vector("out").real
         edge, width = STEP["edge"], STEP["width"]
@@ -250,6 +271,7 @@ def fit_transistors(folder, header, netlist):
             "sr":            min(falling, rising),
             "headroom_high": vdd - high,
             "headroom_low":  low,
+            "kcin":          kcin,
             "a0_static":     terms["a0"],
             "rising":        rising,
             "falling":       falling,
@@ -257,7 +279,7 @@ def fit_transistors(folder, header, netlist):
     return parameters, transistor
 
 
-MODEL_KEYS = ["a0", "fp", "sr", "vos", "k3", "vmid", "headroom_high", "headroom_low", "cin"]
+MODEL_KEYS = ["a0", "fp", "sr", "vos", "k3", "vmid", "headroom_high", "headroom_low", "cin", "kcin"]
 
 
 def cards(parameters, ideal=None):
@@ -294,6 +316,7 @@ def figures(parameters, transistor, model, ideal):
             f"{label}_vos_mv = {1e3 * values['vos']:.6g}",
             f"{label}_k3_per_v2 = {values['k3']:.6g}",
             f"{label}_cin_pf = {1e12 * values['cin']:.6g}",
+            f"{label}_kcin_per_v = {values['kcin']:.6g}",
             f"{label}_headroom_high_mv = {1e3 * values['headroom_high']:.6g}",
             f"{label}_headroom_low_mv = {1e3 * values['headroom_low']:.6g}",
         ]

@@ -140,6 +140,25 @@ def swing(drive, output, share=0.5):
 
 
 # ============================================================================
+# Input capacitance
+# ============================================================================
+
+def capacitance_slope(voltage, capacitance):
+    """Relative change of a pin's capacitance with its voltage, in 1/V.
+
+    A straight line is fitted, and its slope is divided by its value at the
+    mean of the voltages.
+    """
+    voltage, capacitance = _arrays(["voltage", "capacitance"], voltage, capacitance, least=2)
+    if np.ptp(voltage) < 1e-3:
+        raise FitError(f"the pin moves by {np.ptp(voltage):.3g} V only")
+    if np.any(capacitance <= 0):
+        raise FitError("a capacitance is not positive")
+    slope, offset = np.polyfit(voltage, capacitance, 1)
+    return slope / (slope * voltage.mean() + offset)
+
+
+# ============================================================================
 # Slew rate
 # ============================================================================
 

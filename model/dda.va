@@ -18,7 +18,8 @@ module eladda_dda(vdd, vss, v1, v2, v3, v4, out, vbp, vbpc, ira, irb);
     parameter real vmid     = 0.6;                    // output at zero error, V
     parameter real headroom_high = 0.1 from [0:inf);  // swing limit below vdd, V
     parameter real headroom_low  = 0.1 from [0:inf);  // swing limit above vss, V
-    parameter real cin      = 0      from [0:inf);    // input capacitance a pin, F
+    parameter real cin      = 0      from [0:inf);    // input capacitance a pin at vmid, F
+    parameter real kcin     = 0;                      // its relative change, 1/V
 
     // fixed
     parameter real rout     = 100    from (0:inf);    // output resistance, Ohm
@@ -54,11 +55,11 @@ module eladda_dda(vdd, vss, v1, v2, v3, v4, out, vbp, vbpc, ira, irb);
         I(state) <+ -stiffness * knee * softplus((lower - V(state)) / knee);
         I(state) <+ ddt(cstate * V(state));
 
-        // input pins, each a well
-        I(v1, vss) <+ ddt(cin * V(v1, vss));
-        I(v2, vss) <+ ddt(cin * V(v2, vss));
-        I(v3, vss) <+ ddt(cin * V(v3, vss));
-        I(v4, vss) <+ ddt(cin * V(v4, vss));
+        // input pins, each a well whose capacitance is cin (1 + kcin (v - vmid))
+        I(v1, vss) <+ ddt(cin * (V(v1, vss) + 0.5 * kcin * pow(V(v1, vss) - vmid, 2)));
+        I(v2, vss) <+ ddt(cin * (V(v2, vss) + 0.5 * kcin * pow(V(v2, vss) - vmid, 2)));
+        I(v3, vss) <+ ddt(cin * (V(v3, vss) + 0.5 * kcin * pow(V(v3, vss) - vmid, 2)));
+        I(v4, vss) <+ ddt(cin * (V(v4, vss) + 0.5 * kcin * pow(V(v4, vss) - vmid, 2)));
 
         // output
         I(out, vss) <+ (V(out, vss) - vmid - V(state)) / rout;

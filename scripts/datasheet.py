@@ -531,24 +531,20 @@ class Datasheet:
     # 6 least gain
     def least_gain(self):
         self.heading("6 Least closed-loop gain of the gain DDA")
-        deck = ROOT / "benches/least_gain.sp"
-        if not deck.is_file():
-            self.paragraph(
-                "The gain DDA is compensated for its own closed-loop gain of 10. The least "
-                "closed-loop gain at which it keeps 55 deg of phase margin is not yet "
-                "available, because the least_gain bench that measures it is not built.")
-            return
-        runs = self.runs.bench("least_gain")
-        names = ["pm_g1_deg", "pm_g2_deg", "pm_g5_deg", "pm_g10_deg", "least_gain_vv"]
-        rows = [[run.corner] + [number(run.figure(name)) for name in names] for run in runs]
-        least = max(run.figure("least_gain_vv") for run in runs)
+        runs = Runs(self.args.dda_sims, self.config).bench("dda_gain")
+        gains = [10, 5, 3, 2, 1]
+        rows = [[run.corner] + [number(run.figure(f"pm_gain_{gain}")) for gain in gains]
+                + [number(run.figure("least_gain"))] for run in runs]
+        least = max(run.figure("least_gain") for run in runs)
         self.paragraph(
-            "The least_gain bench closes the gain DDA at gains of 1, 2, 5 and 10 with its "
-            "real load and gives the phase margin of each loop, and the least gain that keeps "
-            f"55 deg. The figures are from run {self.sim_label}, in which "
-            f"{self.runs.source(runs)}.")
-        self.add(*table(["Corner", "Gain 1, deg", "Gain 2, deg", "Gain 5, deg", "Gain 10, deg",
-                         "Least gain, V/V"], rows), "")
+            "The gain DDA is compensated for its own closed-loop gain of 10. The dda_gain bench "
+            "of signoff/dda.toml closes it with an ideal divider at gains of 10, 5, 3, 2 and 1, "
+            "with the filter's input network on its output, and gives the phase margin of each "
+            "loop and the least gain, going down from 10, that keeps 55 deg. The figures are from "
+            f"run {self.sim_label}, in which the gain DDA is simulated from its extracted layout "
+            "as Magic writes it.")
+        self.add(*table(["Corner"] + [f"Gain {gain}, deg" for gain in gains] + ["Least gain, V/V"],
+                        rows), "")
         self.paragraph(f"The gain DDA must not be used below a closed-loop gain of "
                        f"{number(least, 3)} V/V.")
 
@@ -750,6 +746,8 @@ def main(argv=None):
     parser.add_argument("--values", default="build/signoff/eladda/spec/values.csv")
     parser.add_argument("--sims", default="build/datasheet/sim",
                         help="folder of the single-bench runs")
+    parser.add_argument("--dda-sims", default="build/datasheet/dda_sim",
+                        help="folder of the gain DDA's dda_gain runs")
     parser.add_argument("--records", default="doc/records")
     parser.add_argument("--layout-report", default="build/signoff/dda/report.json")
     parser.add_argument("--layout-run", help="label of the dda sign-off run")

@@ -198,11 +198,15 @@ FIGURES = {
                  "open_fwd_mv = 347\nopen_iin_ua = 45.1\nopen_recovery_us = 115\n"
                  "open_final_mv = -4.6\n",
 }
+DDA_FIGURES = {
+    "dda_gain": "pm_gain_10 = 63.9\npm_gain_5 = 48.2\npm_gain_3 = 38.0\npm_gain_2 = 30.1\n"
+                "pm_gain_1 = 17.5\nleast_gain = 10\n",
+}
 
 
-def bench_tree(root):
+def bench_tree(root, figures=FIGURES):
     frequency = [1.0, 10.0, 100.0, 1000.0, 10000.0]
-    for bench, log in FIGURES.items():
+    for bench, log in figures.items():
         for corner in CORNERS:
             folder = root / "spec" / bench / corner
             folder.mkdir(parents=True)
@@ -223,6 +227,7 @@ def run_generator(tmp_path, records, values=CASES / "values_good.csv"):
     output.parent.mkdir(exist_ok=True)
     status = generator().main(["--run", "T1", "--values", str(values),
                                "--sims", str(bench_tree(tmp_path / "sim")),
+                               "--dda-sims", str(bench_tree(tmp_path / "dda_sim", DDA_FIGURES)),
                                "--records", str(records),
                                "--layout-report", str(tmp_path / "report.json"),
                                "-o", str(output)])
@@ -237,6 +242,7 @@ def test_generator_without_records(tmp_path, capsys):
     assert "thd_amplitude.csv) was not built" in text
     assert "spectrum.csv) was not built" in text
     assert "area of the gain DDA is not available" in text
+    assert "must not be used below a closed-loop gain of 10" in text
     assert "thd_amplitude.csv is missing" in capsys.readouterr().err
     assert not (output.parent / "datasheet_thd.png").exists()
     assert (output.parent / "datasheet_response.png").is_file()

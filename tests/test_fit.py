@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from eladda.fit import FitError, f3db, open_loop, slew, static, swing
+from eladda.fit import FitError, capacitance_slope, f3db, open_loop, slew, static, swing
 
 
 # ============================================================================
@@ -116,6 +116,19 @@ def test_swing_not_reached():
     drive = np.linspace(-0.01, 0.01, 41)
     with pytest.raises(FitError, match="does not reach"):
         swing(drive, 0.6 - 10 * drive)
+
+
+def test_capacitance_slope_known_answer():
+    voltage = np.array([0.57, 0.60, 0.63])
+    assert capacitance_slope(voltage, 39e-12 * (1 + 0.6 * (voltage - 0.6))) == pytest.approx(0.6, rel=1e-6)
+    assert capacitance_slope(voltage, 39e-12 * (1 - 0.6 * (voltage - 0.6))) == pytest.approx(-0.6, rel=1e-6)
+
+
+def test_capacitance_slope_refused():
+    with pytest.raises(FitError, match="moves by"):
+        capacitance_slope([0.6, 0.6, 0.6], [1e-12, 2e-12, 3e-12])
+    with pytest.raises(FitError, match="not positive"):
+        capacitance_slope([0.57, 0.6, 0.63], [1e-12, -1e-12, 1e-12])
 
 
 def test_slew_known_answer():

@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -70,22 +71,31 @@ def ngspice(folder, name, text):
     return output
 
 
+def printed(path):
+    figures = {}
+    for line in path.read_text().split("\n"):
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
 def fit(corner, folder):
-    """The model bench at one corner, run by the sign-off command."""
+    """The model bench and the transistors' THD bench at one corner, run by the sign-off command."""
     out = folder / "fit"
-    done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out)],
+    done = subprocess.run(["signoff", "sim", CONFIG, "model", "thd", "--corner", corner, "--out", str(out)],
                           capture_output=True, text=True)
     # 1 is a missed row, whose figures still stand and are recorded
     if done.returncode not in (0, 1):
         raise RecordError(f"model bench at {corner} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     run = out / "spec" / "model" / corner
-    figures = {}
-    for line in (run / "command.log").read_text().split("\n"):
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
+    figures = printed(run / "command.log")
     if "f3db_error_pct" not in figures:
         raise RecordError(f"model bench at {corner} printed no fit; see {run / 'command.log'}")
+    transistor = printed(out / "spec" / "thd" / corner / "post.log")
+    if "thd_dbc" not in transistor:
+        raise RecordError(f"THD bench at {corner} printed no THD; see {out / 'spec' / 'thd' / corner}")
+    figures.update({f"transistor_{name}": value for name, value in transistor.items()})
     cards = (run / "model_cards.spice").read_text()
     return run, figures, cards
 
@@ -163,9 +173,13 @@ def input_noise(run, folder):
     ]))
     gain = np.loadtxt(folder / "noise_gain.txt")
     output = np.loadtxt(folder / "noise_out.txt")
-    if gain.shape != output.shape or not np.allclose(gain[:, 0], output[:, 0], rtol=1e-3):
-        raise RecordError(f"{folder}: the noise and gain sweeps do not share their points")
-    return output[:, 0], output[:, 1] / gain[:, 1], output[:, 1]
+    if gain.ndim != 2 or output.ndim != 2 or len(gain) < 10 or len(output) < 10:
+        raise RecordError(f"{folder}: the noise or gain sweep is empty")
+
+    # .noise steps its own frequencies, which drift from the AC sweep's by 0.3 %
+    frequency = output[:, 0]
+    channel_gain = np.exp(np.interp(np.log(frequency), np.log(gain[:, 0]), np.log(gain[:, 1])))
+    return frequency, output[:, 1] / channel_gain, output[:, 1]
 
 
 def seeded_noise(frequency, density):
@@ -218,7 +232,7 @@ def long_spectrum(run, cards, folder):
         band &= np.abs(index - order * TONE_BIN) > 1
     noise_rms = np.sqrt(np.mean(power[band]) * (BAND_HZ[1] - BAND_HZ[0]))
     inside = (frequency >= BAND_HZ[0]) & (frequency <= BAND_HZ[1])
-    noise_rms_noise = np.sqrt(np.trapz(output_density[inside] ** 2, frequency[inside]))
+    noise_rms_noise = np.sqrt(trapezoid(output_density[inside] ** 2, frequency[inside]))
     full_scale_rms = SPECTRUM_VPP / (2 * np.sqrt(2))
     summary = {
         "noise_rms_uv":           1e6 * noise_rms,
@@ -321,6 +335,38 @@ def report(results, label, target):
     clip = [clipping(points) for _, _, _, points, _, _ in results]
     lines.append("| -40 dBc at (Vpp) | " + " | ".join(
         f"{value:.2f}" if value is not None else "not reached" for value in clip) + " |")
+
+    lines += [
+        "",
+        "The table below sets the model's figures at 0.6 Vpp beside those of the transistor channel's "
+        "THD bench, run at the same corner in the same record run.",
+        "",
+        "| Corner | THD, model (dBc) | THD, transistors (dBc) | HD2, model | HD2, transistors "
+        "| HD3, model | HD3, transistors |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, figures, _, points, _, _ in results:
+        full = [point for point in points if abs(point["amplitude_vpp"] - 0.6) < 1e-6]
+        if not full:
+            lines.append(f"| {corner} | not reached | {figures['transistor_thd_dbc']:.1f} | | | | |")
+            continue
+        point = full[0]
+        lines.append(
+            f"| {corner} | {point['thd_dbc']:.1f} | {figures['transistor_thd_dbc']:.1f} "
+            f"| {point['hd2_dbc']:.1f} | {figures['transistor_hd2_dbc']:.1f} "
+            f"| {point['hd3_dbc']:.1f} | {figures['transistor_hd3_dbc']:.1f} |")
+    gaps = [figures["transistor_thd_dbc"] - point["thd_dbc"]
+            for _, figures, _, points, _, _ in results
+            for point in points if abs(point["amplitude_vpp"] - 0.6) < 1e-6]
+    if gaps:
+        lines += [
+            "",
+            f"At 0.6 Vpp the model's THD reads {min(gaps):.1f} to {max(gaps):.1f} dB lower than the "
+            "transistors' at these corners. The model's terms come from a DC "
+            "sweep and its swing limits, so it carries no second harmonic that grows with frequency, which the "
+            "transistor gain DDA makes at 1 kHz (doc/notes/model_distortion.md). Below clipping the THD in the "
+            "table above is optimistic by about that gap, and the clipping level comes from the fitted swing.",
+        ]
 
     lines += [
         "",

@@ -76,7 +76,7 @@ crossings: setup
 	$(PYTHON) scripts/crossings.py --workers 3
 
 # datasheet from the last sign-off run and single-bench runs beside it, two
-# ngspice runs at a time: make datasheet RUN=S3
+# ngspice runs at a time: make datasheet RUN=S6
 RUN               ?=
 DATASHEET_VALUES  := build/signoff/eladda/spec/values.csv
 DATASHEET_SIMS    := build/datasheet/sim
@@ -86,7 +86,7 @@ DATASHEET_BENCHES := response noise overrange
 
 .PHONY: datasheet
 datasheet: setup extracted
-	@[ -n "$(RUN)" ] || { echo "datasheet: error: name the sign-off run, as in make datasheet RUN=S3" >&2; exit 2; }
+	@[ -n "$(RUN)" ] || { echo "datasheet: error: name the sign-off run, as in make datasheet RUN=S6" >&2; exit 2; }
 	@[ -f $(DATASHEET_VALUES) ] || { echo "datasheet: error: $(DATASHEET_VALUES) is missing, so run make signoff first" >&2; exit 2; }
 	@# exit 1 is a missed row: --corner puts the tt-only rows at every corner
 	@signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(DATASHEET_CORNERS) -j 2 \

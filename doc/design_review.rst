@@ -180,6 +180,18 @@ come from the runs in the table below, made from the project's root with
      - ``signoff run signoff/dda.toml``, the drawn gain DDA alone on
        Magic's extracted netlist, with its rule check and layout faults
      - five locked
+   * - S6
+     - ``signoff run signoff/eladda.toml`` on the tree with the DDA model,
+       its model bench and the filter_tail_halved fault, otherwise as S1
+     - five locked, 20 samples for the mismatch rows
+   * - R1
+     - ``make records RUN=R1``, the model's long records of
+       doc/records/records.md
+     - five locked
+   * - S6-D
+     - ``make datasheet RUN=S6 LAYOUT_RUN=S2``, the single-bench runs
+       behind doc/datasheet.md
+     - five locked
 
 The findings and their state are listed below.
 
@@ -274,7 +286,8 @@ The findings and their state are listed below.
        reached 337 mV of forward bias at slow_cold.
      - minor
      - The overrange bench finds the imbalance up to which the 0.3 V limit
-       holds and opens one arm, and the datasheet states both.
+       holds and opens one arm, and the datasheet states both (section 5,
+       run S6-D).
      - overrange (figures only). The limit holds up to 300 mV of imbalance
        at tt and slow_cold, 299.7 mV at fast_hot and 279.4 mV at
        fast_hot_low, and down to -299.9 mV at every corner. With an open
@@ -294,7 +307,7 @@ The findings and their state are listed below.
        compensated for its feedback factor of 0.1 only.
      - minor
      - The dda_gain bench finds the least closed-loop gain with 55 deg,
-       and the datasheet states it.
+       and the datasheet states it (section 6, run S6-D).
      - dda_gain. The least gain is 10 at every locked corner, with 63.3 to
        70.6 deg there, 9.9 to 16.2 deg at a gain of 2 and 24.3 to 42.1 deg
        at a gain of 1 (L2).
@@ -373,7 +386,7 @@ the runs of section 3.
    * - E8
      - Phase margin against the load on OUT.
      - note
-     - The datasheet states 20 pF as the largest load.
+     - The datasheet states 20 pF as the largest load (section 6).
      - The filter DDA has 67.3 deg at fast_hot_low with 5 pF, 59.5 deg
        with 20 pF and 49.0 deg with 50 pF, and 59.2 deg at slow_cold with
        50 pF (L5). The gain DDA stays at 64.7 deg. The least margins over
@@ -400,7 +413,8 @@ the runs of section 3.
      - Supply rejection has no row.
      - note
      - The datasheet states it.
-     - Not rerun on the folded design.
+     - Not rerun on the folded design, and the datasheet says that supply
+       rejection was not simulated (section 2.2).
    * - E13
      - Offset mean and spread.
      - note

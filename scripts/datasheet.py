@@ -371,6 +371,8 @@ class Datasheet:
         self.paragraph(
             "The project adds the rows below for cases found in its design review.")
         self.add(*self.row_table(self.config.own), "")
+        self.paragraph(
+            "Supply rejection has no row, and it was not simulated on this design.")
 
     def row_table(self, specs):
         header = ["Parameter", "Limit", "At tt", "Worst", "Worst at", "Unit", "Note"]
@@ -530,7 +532,7 @@ class Datasheet:
 
     # 6 least gain
     def least_gain(self):
-        self.heading("6 Least closed-loop gain of the gain DDA")
+        self.heading("6 Least closed-loop gain and largest load")
         runs = Runs(self.args.dda_sims, self.config).bench("dda_gain")
         gains = [10, 5, 3, 2, 1]
         rows = [[run.corner] + [number(run.figure(f"pm_gain_{gain}")) for gain in gains]
@@ -547,6 +549,11 @@ class Datasheet:
                         rows), "")
         self.paragraph(f"The gain DDA must not be used below a closed-loop gain of "
                        f"{number(least, 3)} V/V.")
+        self.paragraph(
+            "The load on OUT is the filter DDA's. In the design review's run L5, on the "
+            "schematic and not rerun for this datasheet, the filter DDA kept 59.5 deg of phase "
+            "margin with 20 pF on OUT at fast_hot_low and 49.0 deg with 50 pF, so OUT must drive "
+            "at most 20 pF.")
 
     # 7 response
     def response(self):

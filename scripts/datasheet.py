@@ -584,17 +584,21 @@ class Datasheet:
         self.add(*table(["Corner", "-3 dB frequency, kHz", "Peaking, dB",
                          "Attenuation at twice the -3 dB frequency, dB"], rows), "")
 
+    def record_present(self, record, path, section, subject):
+        if record.is_file():
+            return True
+        drop(path)
+        warn(f"{record} is missing, so section {section} has no figure")
+        self.paragraph(f"{subject} on the behavioural model, and the record ({record}) was not "
+                       "built, so this figure is not available.")
+        return False
+
     # 8 linearity
     def linearity(self):
         path = self.folder / "datasheet_thd.png"
         record = Path(self.args.records) / "thd_amplitude.csv"
         self.heading("8 THD against amplitude")
-        if not record.is_file():
-            drop(path)
-            warn(f"{record} is missing, so section 8 has no figure")
-            self.paragraph(
-                "THD against amplitude is a long record on the behavioural model, and the "
-                f"record ({record}) was not built, so this figure is not available.")
+        if not self.record_present(record, path, "8", "THD against amplitude is a long record"):
             return
 
         rows, comments = read_record(record, THD_COLUMNS)
@@ -655,12 +659,8 @@ class Datasheet:
         spectrum_path = self.folder / "datasheet_spectrum.png"
         record = Path(self.args.records) / "spectrum.csv"
         self.subheading("9.2 Long spectrum")
-        if not record.is_file():
-            drop(spectrum_path)
-            warn(f"{record} is missing, so section 9.2 has no figure")
-            self.paragraph(
-                "The long output spectrum is a record on the behavioural model, and the record "
-                f"({record}) was not built, so this figure is not available.")
+        if not self.record_present(record, spectrum_path, "9.2",
+                                   "The long output spectrum is a record"):
             return
 
         rows, comments = read_record(record, SPECTRUM_COLUMNS)

@@ -318,9 +318,10 @@ def report(results, label, target):
         "",
         f"A {TONE_HZ / 1e3:g} kHz tone was applied between the inputs, from {FIRST_VPP:g} Vpp of output up in "
         f"steps of {STEP_VPP:g} Vpp, until THD reached {CLIPPED_DBC:g} dBc. THD takes ten harmonics over the "
-        "last four cycles of a 6 ms run. The model carries a third-order term and no second-order one, so HD2 "
-        "comes only from the swing limits and the bias. The table gives THD at each corner, and the clipping "
-        "level, where THD reaches -40 dBc, is in the last row.",
+        "last four cycles of a 6 ms run. The amplitude is ten times the input's, the output of a channel "
+        "that does not clip. The model carries a third-order term and no second-order one, so its HD2 comes "
+        "from the input capacitance's voltage term, the swing limits and the kit's networks. The table gives "
+        "THD at each corner, and the clipping level, where THD reaches -40 dBc, is in the last row.",
         "",
         "| Output (Vpp) | " + " | ".join(corner for corner, *_ in results) + " |",
         "|---|" + "---|" * len(results),

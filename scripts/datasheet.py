@@ -624,6 +624,27 @@ class Datasheet:
                                f"{listed(corners_in(rows))}, behavioural model"
                                f"{', run ' + run if run else ', run not named in the record'}.")
 
+        # first amplitude at which THD reaches -40 dBc, between the points around it
+        levels = []
+        for corner in corners_in(rows):
+            points = sorted((row for row in rows if row["corner"] == corner),
+                            key=lambda row: row["amplitude_vpp"])
+            level = "not reached"
+            for below, above in zip(points, points[1:]):
+                if below["thd_dbc"] < -40 <= above["thd_dbc"]:
+                    share = (-40 - below["thd_dbc"]) / (above["thd_dbc"] - below["thd_dbc"])
+                    level = number(below["amplitude_vpp"]
+                                   + share * (above["amplitude_vpp"] - below["amplitude_vpp"]), 3)
+                    break
+            levels.append([corner, level])
+        self.paragraph(
+            "The table gives the output amplitude at which the model's THD reaches -40 dBc, "
+            "where the channel clips. Below clipping the model reads less THD than the "
+            "transistors, because it carries no second harmonic that grows with frequency, so "
+            "the curve is optimistic there. The transistors' THD at 0.6 Vpp is in section 2, "
+            "and the gap at each corner is in the record's own report (doc/records/records.md).")
+        self.add(*table(["Corner", "THD of -40 dBc at, Vpp"], levels), "")
+
     # 9 noise
     def noise(self):
         runs = self.runs.bench("noise")

@@ -26,7 +26,7 @@ def joined(text):
 def channel_lines(path=CHANNEL):
     match = re.search(r"(?ims)^\.subckt\s+channel\b.*?^\.ends\b.*?$", joined(Path(path).read_text()))
     if not match:
-        raise ChannelError(f"{CHANNEL} holds no .subckt channel")
+        raise ChannelError(f"{path} holds no .subckt channel")
     return match[0].split("\n")
 
 

@@ -24,7 +24,7 @@ module eladda_dda(vdd, vss, v1, v2, v3, v4, out, vbp, vbpc, ira, irb);
     // fixed
     parameter real rout     = 100    from (0:inf);    // output resistance, Ohm
     parameter real knee     = 0.01   from (0:inf);    // width of the swing limit, V
-    parameter real stiffness = 1000  from (0:inf);    // gain loss beyond the swing limit
+    parameter real stiffness = 1000  from (0:inf);    // state conductance beyond the swing limit
 
     real vd, imax, cstate, upper, lower;
 

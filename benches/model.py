@@ -4,8 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from eladda.channel import (CHANNEL, DDAS, PINS, ChannelError, channel_lines,  # noqa: E402
                             check_ports, instance, model_channel, probed_channel)
 from eladda.fit import FitError, capacitance_slope, f3db, open_loop, slew, static, swing   # noqa: E402
+from eladda.ngspice import SimulationError, Voided, run                 # noqa: E402
 from eladda.rawfile import RawFileError, read_raw                        # noqa: E402
 
 SENSOR = Path("benches/sensor.spice")
@@ -26,11 +25,6 @@ STEP = {"level": 0.16, "edge": 5e-6, "width": 30e-6, "stop": 60e-6}
 
 # inputs at which the feedback pin's capacitance is taken, full scale and centre
 PIN_SHIFTS = [-0.03, 0.0, 0.03]
-
-FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|"
-                     r"timestep too small|failed!|no such vector|not available|"
-                     r"interrupted due to error")
-VOID = re.compile(r"^void: .*$", re.M)
 
 
 class Refusal(Exception):
@@ -156,22 +150,12 @@ def loop_deck(header, netlist, name, cell):
 # ============================================================================
 
 def simulate(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                              stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    void = VOID.search(output)
-    if void:
-        raise Void(f"{name}: {void[0][6:]}")
-    problems = [line.strip() for line in output.split("\n") if FAILURE.search(line)]
-    if done.returncode or problems:
-        reason = problems[0] if problems else f"exit code {done.returncode}"
-        raise Refusal(f"ngspice failed in {name}: {reason}; see {log}")
-    return output
+    try:
+        return run(folder, name, text)
+    except Voided as reason:
+        raise Void(str(reason)) from None
+    except SimulationError as problem:
+        raise Refusal(str(problem)) from None
 
 
 def signed_gain(response, where):

@@ -18,6 +18,7 @@ from scipy.integrate import trapezoid
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from eladda.channel import model_channel                                   # noqa: E402
+from eladda.ngspice import SimulationError, Voided, run                    # noqa: E402
 from eladda.rawfile import read_raw                                        # noqa: E402
 from eladda.spectrum import harmonic_levels, hd_dbc, thd_dbc, fundamental_pp  # noqa: E402
 
@@ -54,21 +55,12 @@ class RecordError(Exception):
 # ============================================================================
 
 def ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-
     # the start-up file that the sign-off command wrote for the fit, with the kit's models
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder / "fit" / "spice"), PDK="ihp-sg13g2")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                              stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    bad = [line for line in output.split("\n")
-           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|^void:", line)]
-    if done.returncode or bad:
-        raise RecordError(f"{path}: {bad[0].strip() if bad else f'exit code {done.returncode}'}")
-    return output
+    try:
+        return run(folder, name, text, environment)
+    except (SimulationError, Voided) as problem:
+        raise RecordError(f"{folder}: {problem}") from None
 
 
 def printed(path):

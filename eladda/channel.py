@@ -5,6 +5,8 @@
 import re
 from pathlib import Path
 
+from eladda.netlist import NetlistError, statements, subcircuits
+
 CHANNEL = Path("ip/channel.spice")
 
 # instance in channel, cell, model name, pins that carry the feedback
@@ -44,12 +46,17 @@ def instance(lines, name, cell):
 
 
 def check_ports(netlist):
-    text = joined(netlist.read_text())
+    try:
+        lines = statements(Path(netlist).resolve(), Path.cwd())
+        library = subcircuits(lines)
+    except (NetlistError, UnicodeDecodeError) as error:
+        raise ChannelError(str(error)) from None
     for _, cell, _, _ in DDAS:
-        found = re.findall(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
-        if len(found) != 1:
-            raise ChannelError(f"the cell netlist defines {cell} {len(found)} times")
-        ports = [word.lower() for word in found[0].split() if "=" not in word]
+        # subcircuits() keeps the last of two definitions, so they are counted here
+        count = sum(1 for line in lines if [word.lower() for word in line.split()[:2]] == [".subckt", cell])
+        if count != 1:
+            raise ChannelError(f"the cell netlist defines {cell} {count} times")
+        ports = library[cell].ports
         if ports != PINS:
             raise ChannelError(f"{cell} has the ports {' '.join(ports)}, the model {' '.join(PINS)}")
 

@@ -497,7 +497,7 @@ class Datasheet:
         runs = self.runs.bench("overrange")
         names = ["range_lower_mv", "range_upper_mv", "fwd_at_300_mv", "open_fwd_mv",
                  "open_iin_ua", "open_recovery_us", "open_final_mv"]
-        table_rows = [[run.corner] + [number(run.figure(name)) for name in names] for run in runs]
+        table_rows = figure_rows(runs, names)
         forward, forward_where = self.worst("forward_bias")
 
         self.heading("5 Input range and an open bridge arm")
@@ -571,7 +571,7 @@ class Datasheet:
         save_plot(figure, path)
 
         names = ["f3db_khz", "peaking_db", "atten_2f3_db"]
-        rows = [[run.corner] + [number(run.figure(name)) for name in names] for run in runs]
+        rows = figure_rows(runs, names)
         source = self.runs.source(runs, short=True)
         self.heading("7 Response over corners")
         self.paragraph(
@@ -602,10 +602,9 @@ class Datasheet:
             return
 
         rows, comments = read_record(record, THD_COLUMNS)
+        series = curves(rows, "amplitude_vpp")
         figure, axes = new_plot()
-        for corner in corners_in(rows):
-            points = sorted((row for row in rows if row["corner"] == corner),
-                            key=lambda row: row["amplitude_vpp"])
+        for corner, points in series:
             axes.plot([row["amplitude_vpp"] for row in points],
                       [row["thd_dbc"] for row in points], marker="o", markersize=3,
                       linewidth=1.2, label=corner)
@@ -626,9 +625,7 @@ class Datasheet:
 
         # first amplitude at which THD reaches -40 dBc, between the points around it
         levels = []
-        for corner in corners_in(rows):
-            points = sorted((row for row in rows if row["corner"] == corner),
-                            key=lambda row: row["amplitude_vpp"])
+        for corner, points in series:
             level = "not reached"
             for below, above in zip(points, points[1:]):
                 if below["thd_dbc"] < -40 <= above["thd_dbc"]:
@@ -661,7 +658,7 @@ class Datasheet:
         save_plot(figure, path)
 
         names = ["vout_noise_uv", "dr_db", "vn_in_1k_nv"]
-        rows = [[run.corner] + [number(run.figure(name)) for name in names] for run in runs]
+        rows = figure_rows(runs, names)
         source = self.runs.source(runs, short=True)
         self.heading("9 Noise")
         self.subheading("9.1 Noise density")
@@ -687,9 +684,7 @@ class Datasheet:
         rows, comments = read_record(record, SPECTRUM_COLUMNS)
         run = record_run(comments)
         figure, axes = new_plot()
-        for corner in corners_in(rows):
-            points = sorted((row for row in rows if row["corner"] == corner),
-                            key=lambda row: row["frequency_hz"])
+        for corner, points in curves(rows, "frequency_hz"):
             axes.loglog([row["frequency_hz"] for row in points],
                         [row["density_v_rthz"] * 1e9 for row in points],
                         linewidth=1.0, label=corner)
@@ -746,6 +741,18 @@ class Datasheet:
                 warn(f"{report} is of another build/gds/dda.gds")
                 self.paragraph("Note that this report was made from another GDS than the one "
                                "now in build/gds, so the area may be out of date.")
+
+
+def figure_rows(runs, names):
+    """One table row per run: its corner, then the named figures."""
+    return [[run.corner] + [number(run.figure(name)) for name in names] for run in runs]
+
+
+def curves(rows, key):
+    """Each corner of a record, in the record's order, with its points sorted by key."""
+    return [(corner, sorted((row for row in rows if row["corner"] == corner),
+                            key=lambda row: row[key]))
+            for corner in corners_in(rows)]
 
 
 def corners_in(rows):

@@ -448,6 +448,9 @@ not covered here.
   built from the junction bench's deck of S7's tree before the last layout
   change (the weak hold pull-ups still in the tail row, the mirror at ratio
   0.99), on the five extracted cells.
+- V2: the junction bench's power-up on this tree with REF ramped from 10 to
+  60 us (slow_cold and slow_hot) and with the supply held at 0 V for 200 us
+  (five corners), and the overrange bench at tt.
 
 .. list-table::
    :header-rows: 1
@@ -544,12 +547,12 @@ datasheet scripts were not looked at.
      - REF ramping from 0 to 0.6 V over 200 us after a 10 us supply ramp
        took the filter DDA's pair source 329.6 to 427.3 mV above REF for 10
        to 47 us, and REF held at 0 V for 1 ms gave 460.5 mV at tt. A 50 us
-       ramp gave 255 to 296 mV, and REF rising with the supply 168 mV.
+       ramp passes 300 mV at slow_cold and slow_hot on the repaired tree
+       (V2), and REF rising with the supply gave 168 mV.
      - medium
-     - REF must reach its level within 50 us of the supply (section 1.2 of
-       the README). A REF-valid gate on the tails and a junction-bench case
-       are not built.
-     - V1. Open.
+     - REF must rise with the supply (section 1.2 of the README). A
+       REF-valid gate on the tails and a junction-bench case are not built.
+     - V1, V2. Open.
    * - G2
      - Bridge excitation held at 0 V for 1 ms after the supply took the
        gain DDA's pair A source 286 to 435 mV above INN and INP for about

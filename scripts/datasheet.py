@@ -523,7 +523,8 @@ class Datasheet:
             "over the whole sweep. Where that stays below the limit, the bounds are the ends "
             "of the sweep, a little inside 300 mV because of the input current in the arms. "
             "It then opens the lower arm on INP for 2 ms with the bridge balanced and gives the "
-            "largest forward bias and input current while the arm is open, the time from the "
+            "largest forward bias while the arm is open, and the largest input current, which "
+            "flows while the arm opens in 1 us and charges the input wells, the time from the "
             "arm closing to OUT staying within 6 mV of its level before, and OUT - REF at the "
             f"end. The table gives these figures at each corner, from run {self.sim_label}, "
             f"in which {self.runs.source(runs)}.")
@@ -534,9 +535,10 @@ class Datasheet:
         current = max(runs, key=lambda run: run.figure("open_iin_ua"))
         recovery = max(runs, key=lambda run: run.figure("open_recovery_us"))
         self.paragraph(
-            "While an arm is open the output is not valid. The input current then reaches "
-            f"{number(current.figure('open_iin_ua'))} uA at worst ({current.corner}), and OUT "
-            f"is back within 6 mV at most {number(recovery.figure('open_recovery_us'))} us "
+            "While an arm is open the output is not valid. The input current peaks at "
+            f"{number(current.figure('open_iin_ua'))} uA at worst ({current.corner}) while the "
+            "arm opens and the input wells charge. It does not flow while the arm stays open. "
+            f"OUT is back within 6 mV at most {number(recovery.figure('open_recovery_us'))} us "
             f"after the arm closes ({recovery.corner}).")
 
     # 6 least gain

@@ -28,7 +28,7 @@ The table below gives the figures of run S7, `signoff run signoff/eladda.toml` o
 | Phase margin, gain DDA | at least 55 | 63.23 | deg | fast_hot | 62.06 | met |
 | Phase margin, filter DDA | at least 55 | 66.71 | deg | fast_hot_low | 67.26 | met |
 | Supply current at typical | at most 290 | 285.1 | uA | tt | 277.7 | met |
-| Source-to-well forward bias, input sweep and power-up | at most 300 | 256.3 | mV | slow_hot | 168.1 (input sweep only) | met |
+| Source-to-well forward bias, input sweep and power-up from 0 V | at most 300 | 256.3 | mV | slow_hot | 168.1 (input sweep only) | met |
 | -3 dB frequency at typical | 9.5 to 10.5 | 9.973 | kHz | tt | 10.00 | met |
 | -3 dB frequency over corners | 5.5 to 20 | 6.228 to 17.76 | kHz | slow_cold, fast_hot | 6.250 to 17.84 | met |
 | Start-up settling | at most 2000 | 202.5 | us | slow_cold | 241.0 | met |
@@ -89,18 +89,18 @@ Each drawn cell's configuration carries planted layout faults: the gain DDA's tr
 
 ### 1.2 Conditions of use
 
-The figures below bound the channel's use. The first five come from the schematic runs of the design review on the design before the repairs of section 5 of doc/design_review.rst (section 3 there), and were not run again on this tree. The last three come from the review of the drawn cells (run V1 of section 5).
+The figures below bound the channel's use. The first five come from the schematic runs of the design review on the design before the repairs of section 5 of doc/design_review.rst (section 3 there), and were not run again on this tree. The last three come from the review of the drawn cells and a rerun on this tree (runs V1 and V2 of section 5).
 
 | Condition | Figure | Run |
 |---|---|---|
 | Largest load on OUT | 20 pF, with 59.5 deg of phase margin in the filter DDA at fast_hot_low (49.0 deg with 50 pF) | L5 |
 | Least closed-loop gain of the gain DDA with 55 deg | 10 at every locked corner | L2 |
 | Bridge imbalance with forward bias held to 300 mV | from -299.9 mV up to 279.4 mV at worst (fast_hot_low), 300 mV at tt and slow_cold | L1 |
-| One bridge arm open | forward bias 318.9 to 377.3 mV, input current 35.5 to 48.2 uA, OUT recovered 68.4 to 181.8 us after the arm closes | L1 |
+| The lower arm on INP open | forward bias 318.9 to 377.3 mV, input current peaking at 35.5 to 48.2 uA while the arm opens in 1 us, OUT recovered 68.4 to 181.8 us after the arm closes | L1 |
 | Added input offset with THD at -60 dBc or better | -5 to +9 mV at slow_hot and fast_hot_low | L6 |
-| REF at its level after the supply | within 50 us of the supply ramp: a 50 us REF ramp gave 255 to 296 mV of forward bias, a 200 us ramp up to 427 mV | V1 |
+| REF at its level after the supply | never later than the supply. A 50 us REF ramp after a 10 us supply ramp passes 300 mV of forward bias at slow_cold and slow_hot, and a 200 us ramp gave up to 427 mV. | V1, V2 |
 | Bridge excitation after the supply | never later: excitation 1 ms late gave up to 435 mV of forward bias, with under 0.6 uA out of INN | V1 |
-| Supply dips | a dip to 0.3 V for 50 us gave up to 337 mV of forward bias on recovery, for up to 2.6 us, not repaired | V1 |
+| Supply dips and power cycles | a dip to 0.3 V for 50 us gave up to 337 mV of forward bias on recovery, for up to 2.6 us, and a supply back after 200 us at 0 V passes 300 mV at slow_cold. Not repaired. | V1, V2 |
 
 Run L7 (`make crossings` on this tree) took each row bench once, on the schematic, at sixteen crossings of the specification's ranges, the four skew crossings of NMOS and PMOS among them (doc/notes/crossings.md). Every row was met at every crossing except THD with 9 mV of offset at four crossings on 1.08 V and 105 C, and forward_bias at tt_bcs, 313.5 mV on the schematic with the bias 1 ms late. With the five cells extracted the same case gives 263.8 mV (`signoff sim benches/crossings.toml junction --corner tt_bcs`).
 

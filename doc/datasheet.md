@@ -117,7 +117,7 @@ Through the bridge's source resistance of 500 Ohm (two 1000 Ohm arms in parallel
 
 Each input device's gate bias holds its source-to-well junction within 300 mV of forward bias over the input range, and the largest forward bias there is 256.3 mV (slow_hot, sign-off run S7). A larger bridge imbalance, from overpressure or a shorted arm, forward-biases the junctions further and draws current from the bridge.
 
-The overrange bench sweeps the bridge imbalance from -300 to +300 mV and gives the widest range of INP - INN either side of zero over which the 300 mV limit holds, together with the largest forward bias over the whole sweep. Where that stays below the limit, the bounds are the ends of the sweep, a little inside 300 mV because of the input current in the arms. It then opens the lower arm on INP for 2 ms with the bridge balanced and gives the largest forward bias and input current while the arm is open, the time from the arm closing to OUT staying within 6 mV of its level before, and OUT - REF at the end. The table gives these figures at each corner, from run S7-D, in which every cell is simulated from its extracted layout.
+The overrange bench sweeps the bridge imbalance from -300 to +300 mV and gives the widest range of INP - INN either side of zero over which the 300 mV limit holds, together with the largest forward bias over the whole sweep. Where that stays below the limit, the bounds are the ends of the sweep, a little inside 300 mV because of the input current in the arms. It then opens the lower arm on INP for 2 ms with the bridge balanced and gives the largest forward bias while the arm is open, and the largest input current, which flows while the arm opens in 1 us and charges the input wells, the time from the arm closing to OUT staying within 6 mV of its level before, and OUT - REF at the end. The table gives these figures at each corner, from run S7-D, in which every cell is simulated from its extracted layout.
 
 | Corner       | Lower bound, mV | Upper bound, mV | Largest forward bias, mV | Open arm forward bias, mV | Open arm input current, uA | Recovery, us | Final OUT - REF, mV |
 |--------------|-----------------|-----------------|--------------------------|---------------------------|----------------------------|--------------|---------------------|
@@ -127,7 +127,7 @@ The overrange bench sweeps the bridge imbalance from -300 to +300 mV and gives t
 | slow_hot     | -299.9          | 299.6           | 293.1                    | 328.1                     | 41.97                      | 135.5        | -19.30              |
 | fast_hot_low | -299.9          | 299.6           | 271.3                    | 302.6                     | 42.73                      | 71.49        | -21.98              |
 
-While an arm is open the output is not valid. The input current then reaches 51.21 uA at worst (fast_hot), and OUT is back within 6 mV at most 184.1 us after the arm closes (slow_cold).
+While an arm is open the output is not valid. The input current peaks at 51.21 uA at worst (fast_hot) while the arm opens and the input wells charge. It does not flow while the arm stays open. OUT is back within 6 mV at most 184.1 us after the arm closes (slow_cold).
 
 ## 6 Least closed-loop gain and largest load
 
